@@ -1,0 +1,123 @@
+import math
+import sys
+from pathlib import Path
+
+from nunatak import measure
+from nunatak.spice import Session, SimulationError, signoff_files
+
+TARGET_MHZ = 1.0
+CODES = range(32)
+LEVELS_ABOVE = [Path(__file__).resolve().parents[1] / "spice" / name for name in ("nbq_core.spice", "nbq_top.spice")]
+
+
+# FIXTURE
+
+def fixture(signal="dc {vcm}", differential="0", pd="dc 0", iref="10u"):
+    """The bench around nbq_top: source and load impedances, code and pd drive, reference current."""
+    return f"""
+.param code=16
+.param b0={{code-2*floor(code/2)}} b1={{floor(code/2)-2*floor(code/4)}} b2={{floor(code/4)-2*floor(code/8)}}
+.param b3={{floor(code/8)-2*floor(code/16)}} b4={{floor(code/16)}}
+
+* SUPPLIES
+vsup vdd 0 {{vdd}}
+vsupref vddref 0 {{vdd}}
+vcmsource vcmsource 0 {{vcm}}
+rcm vcmsource vcm 1k
+
+* REFERENCE CURRENT
+* The source gives out as its output reaches the supply, as a real mirror output does.
+biref vddref iref i={iref}*(1-exp(-(v(vddref)-v(iref))/0.05))
+riref vddref iref 10meg
+
+* INPUT
+vinp sourcep 0 {signal.replace('SIGN', '')} {differential.replace('SIGN', '')}
+vinn sourcen 0 {signal.replace('SIGN', '-')} {differential.replace('SIGN', '-')}
+rinp sourcep inp 5k
+rinn sourcen inn 5k
+
+* CODE AND POWER-DOWN
+vcode0 drive0 0 {{b0*vdd}}
+vcode1 drive1 0 {{b1*vdd}}
+vcode2 drive2 0 {{b2*vdd}}
+vcode3 drive3 0 {{b3*vdd}}
+vcode4 drive4 0 {{b4*vdd}}
+rcode0 drive0 code0 1k
+rcode1 drive1 code1 1k
+rcode2 drive2 code2 1k
+rcode3 drive3 code3 1k
+rcode4 drive4 code4 1k
+vpd drivepd 0 {pd}
+rpd drivepd pd 1k
+
+* LOADS
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+xdut inp inn outp outn vcm iref code0 code1 code2 code3 code4 pd vdd 0 nbq_top
+"""
+
+
+def write_deck(name, body):
+    header, netlist, folder = signoff_files()
+    deck = folder / f"{name}.sp"
+    includes = "\n".join(f".include {path}" for path in [header, netlist, *LEVELS_ABOVE])
+    deck.write_text(f"* {name}\n{includes}\n{body}\n.end\n")
+    return deck, folder
+
+
+# RESPONSE
+
+def ac_response(session, folder, name="response", start=5e3, stop=4e6, points=50):
+    session.command(f"ac dec {points} {start:g} {stop:g}", f"wrdata {name}.txt v(outp)-v(outn)")
+    freq, (h,) = measure.read_table(folder / f"{name}.txt", 1, complex_values=True)
+    return freq, h
+
+
+def set_code(session, code):
+    session.command(f"alterparam code={code}", "reset")
+
+
+# TRIM
+
+def trim(session, folder):
+    """Bisection for the code whose cutoff lies nearest 1 MHz; the cutoff rises with the code."""
+    cutoffs = {}
+
+    def cutoff(code):
+        if code not in cutoffs:
+            set_code(session, code)
+            cutoffs[code] = measure.response(*ac_response(session, folder, "trim"))["f3db_mhz"]
+        return cutoffs[code]
+
+    low, high = CODES[0], CODES[-1]
+    if cutoff(low) >= TARGET_MHZ:
+        return low, cutoffs
+    if cutoff(high) <= TARGET_MHZ:
+        return high, cutoffs
+    while high - low > 1:
+        middle = (low + high) // 2
+        if cutoff(middle) < TARGET_MHZ:
+            low = middle
+        else:
+            high = middle
+    best = min((low, high), key=lambda code: abs(math.log(cutoff(code) / TARGET_MHZ)))
+    set_code(session, best)
+    return best, cutoffs
+
+
+# REPORT
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(run):
+    """Run a bench body; any failure exits non-zero with its reason on stderr."""
+    try:
+        figures = run()
+    except (SimulationError, measure.MeasurementError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    report(figures)

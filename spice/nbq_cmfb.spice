@@ -1,0 +1,30 @@
+* nbq_cmfb
+.subckt nbq_cmfb outp outn vcm cmc vbc pdb vdd vss
+
+* SENSE
+* 820 kOhm a side keeps the loss near 3% of Gm
+xrs1 outp sense vss sky130_fd_pr__res_high_po w=0.35 l=820
+xrs2 outn sense vss sky130_fd_pr__res_high_po w=0.35 l=820
+* Bypass MIM across each resistor, 0.2 pF, so the resistor parasitics put no pole into the loop.
+xcs1 outp sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcs2 outn sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* ERROR PAIR
+* weak inversion, 3.5 uA a side, for the most gm per current
+xme1 dsense sense st vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xme2 cmc vcm st vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmet st vbc vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+
+* DIODE LOADS
+* cmc sits on the vcm side, the copy of the common-mode loads
+xmp1 dsense dsense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp2 cmc cmc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* POWER-DOWN
+xmoff cmc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRE-LOAD ESTIMATES
+cwsense sense vss 5f
+cwst st vss 3f
+cwcmc cmc vss 10f
+.ends nbq_cmfb
