@@ -9,7 +9,7 @@ from nunatak.spice import Session
 
 
 def run():
-    deck, folder = write_deck("response", fixture(differential="ac SIGN0.5"))
+    deck, folder = write_deck("response", fixture())
     with Session(deck, folder) as session:
         code, _ = trim(session, folder)
         figures = measure.response(*ac_response(session, folder, points=100))

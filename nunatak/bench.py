@@ -12,15 +12,15 @@ LEVELS_ABOVE = [Path(__file__).resolve().parents[1] / "spice" / name for name in
 
 # FIXTURE
 
-def fixture(signal="dc {vcm}", differential="0", pd="dc 0", iref="10u"):
+def fixture(signal="dc {vcm}", pd="dc 0", iref="10u"):
     """The bench around nbq_top: source and load impedances, code and pd drive, reference current."""
     return f"""
-.param code=16
+.param code=16 signal_ac=1 supply_ac=0
 .param b0={{code-2*floor(code/2)}} b1={{floor(code/2)-2*floor(code/4)}} b2={{floor(code/4)-2*floor(code/8)}}
 .param b3={{floor(code/8)-2*floor(code/16)}} b4={{floor(code/16)}}
 
 * SUPPLIES
-vsup vdd 0 {{vdd}}
+vsup vdd 0 dc {{vdd}} ac {{supply_ac}}
 vsupref vddref 0 {{vdd}}
 vcmsource vcmsource 0 {{vcm}}
 rcm vcmsource vcm 1k
@@ -31,8 +31,8 @@ biref vddref iref i={iref}*(1-exp(-(v(vddref)-v(iref))/0.05))
 riref vddref iref 10meg
 
 * INPUT
-vinp sourcep 0 {signal.replace('SIGN', '')} {differential.replace('SIGN', '')}
-vinn sourcen 0 {signal.replace('SIGN', '-')} {differential.replace('SIGN', '-')}
+vinp sourcep 0 {signal.replace('SIGN', '')} ac {{0.5*signal_ac}}
+vinn sourcen 0 {signal.replace('SIGN', '-')} ac {{-0.5*signal_ac}}
 rinp sourcep inp 5k
 rinn sourcen inn 5k
 

@@ -1,0 +1,38 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from nunatak import measure
+from nunatak.bench import fixture, main, trim, write_deck
+from nunatak.spice import Session
+
+RELEASE = 1e-6
+STOP = 16e-6
+INPUT = 0.1
+WINDOW = 5e-6
+
+
+def run():
+    target = float(os.environ["SIGNOFF_VCM"])
+    pd = f"dc 0 pwl(0 {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + 1e-9:g} 0)"
+    deck, folder = write_deck("wakeup", fixture(signal=f"dc {{vcm+SIGN{INPUT / 2:g}}}", pd=pd))
+    with Session(deck, folder) as session:
+        code, _ = trim(session, folder)
+        session.command("tran 2n {:g} 0 5n".format(STOP),
+                        "let differential = v(outp)-v(outn)", "let common = (v(outp)+v(outn))/2",
+                        "let supply = -i(vsup)", "wrdata wakeup.txt differential common supply")
+    time, (differential, common, supply) = measure.read_table(folder / "wakeup.txt", 3)
+    if np.mean(differential[time > STOP - 2e-6]) <= 0:
+        raise measure.MeasurementError("the output settles against the sign of the input")
+    settle = measure.settling_time(time, differential, RELEASE)
+    error = measure.common_mode_error(time, common, RELEASE + WINDOW, target)
+    idd = float(np.mean(supply[time > STOP - 2e-6]))
+    return {"settle_us": settle * 1e6, "cm_err_mv": error * 1e3, "idd_ua": idd * 1e6, "code": code}
+
+
+if __name__ == "__main__":
+    main(run)
