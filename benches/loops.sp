@@ -71,9 +71,9 @@ foreach code 0 31
 
     * LOOP GAIN
     let v1 = {$voltage}.ctl$loop
-    let i1 = {$voltage}.vprobe$loop#branch
+    let i1 = {$voltage}.vprobe{$loop}#branch
     let v2 = ctl$loop
-    let i2 = vprobe$loop#branch
+    let i2 = vprobe{$loop}#branch
     let gain = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
     let gain_db = db(gain)
     let margin = 180+180/pi*cph(gain)

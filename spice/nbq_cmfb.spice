@@ -2,9 +2,9 @@
 .subckt nbq_cmfb outp outn vcm cmc vbc pdb vdd vss
 
 * SENSE
-* 820 kOhm a side keeps the loss near 3% of Gm
-xrs1 outp sense vss sky130_fd_pr__res_high_po w=0.35 l=820
-xrs2 outn sense vss sky130_fd_pr__res_high_po w=0.35 l=820
+* 1 MOhm a side keeps the sense loss near 3% of Gm
+xrs1 outp sense vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrs2 outn sense vss sky130_fd_pr__res_high_po w=0.35 l=1000
 * Bypass MIM across each resistor, 0.2 pF, so the resistor parasitics put no pole into the loop.
 xcs1 outp sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcs2 outn sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10
