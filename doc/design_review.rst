@@ -29,15 +29,16 @@ parameters show. No limit of the specification was changed to close one.
        about 0.78 to 0.80 at tt, which puts the ripple under 0.2 dB at ff_cold
        and ff_hot and dev_db over 0.5 dB at tt.
      - High
-     - CA/CB now includes the loss and comes to about 0.95 for gA ≈ 8% and
-       gB ≈ 5% of Gm. The final ratio is taken from gA and gB measured on the
-       block benches at tt. Each sense resistor is at least 600 kΩ per side,
+     - CA/CB now includes the loss. The ratio is taken from gA and gB
+       measured on the cell bench at tt (7.98% and 4.52% of Gm on the
+       schematic), which ask for CA/CB = 0.89 with every node capacitance
+       counted. Each sense resistor is 1 MΩ per side,
        and the loss is budgeted to move by no more than ± 1.5% of Gm across
        the corners.
      - Rows ripple and response (bench response, trim then AC) at every
-       corner, and row response_tt at tt. The block bench that prints the
-       cell's output conductance and the node loss is not built yet, listed
-       in signoff/pending.
+       corner, and row response_tt at tt. Rows loss_a and loss_b (bench
+       cell) hold the node loss at tt, and the same bench prints the CA/CB
+       ratio that the loss asks for.
    * - R2
      - A degeneration factor N = 8 at 25 µS asks for 450 µS of gm per input
        device. At 10 µA that is gm/ID = 45 V⁻¹, well above the subthreshold
