@@ -69,7 +69,7 @@ make test        # measurement tests (pytest)
 
 ## Continuous integration
 
-.ci/run installs what it uses, runs the tests and then `make signoff`. A whole .ci/run on a fresh clone with an empty HOME took 19 s of wall time and 1.7 CPU-minutes on this machine (8 cores), with the pip packages already in the machine's cache. Of that, `signoff run` took 15 s.
+.ci/run installs what it uses, runs the tests and then `make signoff`. A whole .ci/run on a fresh clone with an empty HOME took 19 s of wall time and 1.7 CPU-minutes on this machine (8 cores), with numpy, scipy and pytest already installed in the machine's Python.
 
 ## Layout of the project
 
