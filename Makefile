@@ -30,7 +30,7 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 	signoff lock
 
-# Every bench at every corner, one at a time, for the records in doc/.
+# Every bench at every corner, one at a time, outside CI
 corners: deps
 	for bench in $(BENCHES); do for corner in $(CORNERS); do \
 	  signoff sim signoff/biquad.toml $$bench --corner $$corner --out build/corners/$$bench.$$corner | head -1; done; done

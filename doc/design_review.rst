@@ -31,7 +31,7 @@ parameters show. No limit of the specification was changed to close one.
      - High
      - CA/CB now includes the loss. The ratio is taken from gA and gB
        measured on the cell bench at tt (7.98% and 4.52% of Gm on the
-       schematic), which ask for CA/CB = 0.89 with every node capacitance
+       schematic, in the signoff run of the CI), which ask for CA/CB = 0.89 with every node capacitance
        counted. Each sense resistor is 1 MΩ per side,
        and the loss is budgeted to move by no more than ± 1.5% of Gm across
        the corners.

@@ -1,6 +1,6 @@
 # Output common mode 6 mV high
 
-With the first tail sizing (W = 30 µm, L = 2 µm) the output common mode sat 6 mV above vcm at tt.
+With the first tail sizing (W = 30 µm, L = 2 µm) the output common mode sat 6 mV above vcm at tt (`signoff sim` at tt, schematic).
 
 ## Cause
 
@@ -8,4 +8,4 @@ The tails run with 0.28 V across them while the vbn diode sits near 0.6 V. At L 
 
 ## Fix
 
-The tails became W = 60 µm, L = 4 µm in six fingers. The longer channel matches tail and diode within 1%, and the error fell to 1.5 mV. The wakeup bench prints the common-mode error (row wake_cm) at every corner.
+The tails became W = 60 µm, L = 4 µm in six fingers. The longer channel brings the tail current close to the diode's. The wakeup bench prints the common-mode error (row wake_cm) at every corner, and it reads 1.67 mV at tt and 2.31 mV at worst (ff_cold) in the signoff run of the CI (schematic).
