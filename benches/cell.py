@@ -7,7 +7,7 @@ from scipy.optimize import brentq
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from nunatak import measure
-from nunatak.bench import main, write_deck
+from nunatak.bench import REFERENCE, main, write_deck
 from nunatak.spice import Session
 
 CODE = 11
@@ -22,9 +22,7 @@ BLOCK = f"""
 vsup vdd 0 {{vdd}}
 vsupref vddref 0 {{vdd}}
 vcmsource vcm 0 {{vcm}}
-biref vddref iref i=10u*(1-exp(-(v(vddref)-v(iref))/0.05))
-riref vddref iref 10meg
-vinp inp 0 dc {{vcm}} ac {{0.5*input_ac}}
+{REFERENCE}vinp inp 0 dc {{vcm}} ac {{0.5*input_ac}}
 vinn inn 0 dc {{vcm}} ac {{-0.5*input_ac}}
 voutp outp 0 dc {{vcm}} ac {{0.5*output_ac}}
 voutn outn 0 dc {{vcm}} ac {{-0.5*output_ac}}

@@ -1,4 +1,6 @@
 import math
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -6,14 +8,28 @@ from nunatak import measure
 from nunatak.spice import Session, SimulationError, signoff_files
 
 TARGET_MHZ = 1.0
+OUTPUT_WINDOW = 0.15
+REFERENCE_MARGIN = 0.2
 CODES = range(32)
 LEVELS_ABOVE = [Path(__file__).resolve().parents[1] / "spice" / name for name in ("nbq_core.spice", "nbq_top.spice")]
 
 
 # FIXTURE
 
-def fixture(signal="dc {vcm}", pd="dc 0", iref="10u"):
-    """The bench around nbq_top: source and load impedances, code and pd drive, reference current."""
+# The SoC reference is a pfet mirror output from its own supply, so its compliance is a real device's.
+REFERENCE = """
+* REFERENCE CURRENT
+ireference referencediode 0 10u
+xreferencediode referencediode referencediode vddref vddref sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreferenceout irefsource referencediode vddref vddref sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+riref vddref irefsource 10meg
+viref irefsource iref 0
+"""
+DUT = "xdut inp inn outp outn vcm iref code0 code1 code2 code3 code4 pd vdd 0 nbq_top"
+
+
+def fixture(signal="dc {vcm}", pd="dc 0", dut=DUT):
+    """The bench around the filter: source and load impedances, code and pd drive, reference current."""
     return f"""
 .param code=16 signal_ac=1 supply_ac=0
 .param b0={{code-2*floor(code/2)}} b1={{floor(code/2)-2*floor(code/4)}} b2={{floor(code/4)-2*floor(code/8)}}
@@ -25,11 +41,7 @@ vsupref vddref 0 {{vdd}}
 vcmsource vcmsource 0 {{vcm}}
 rcm vcmsource vcm 1k
 
-* REFERENCE CURRENT
-* The source gives out as its output reaches the supply, as a real mirror output does.
-biref vddref iref i={iref}*(1-exp(-(v(vddref)-v(iref))/0.05))
-riref vddref iref 10meg
-
+{REFERENCE}
 * INPUT
 vinp sourcep 0 {signal.replace('SIGN', '')} ac {{0.5*signal_ac}}
 vinn sourcen 0 {signal.replace('SIGN', '-')} ac {{-0.5*signal_ac}}
@@ -54,8 +66,15 @@ rpd drivepd pd 1k
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-xdut inp inn outp outn vcm iref code0 code1 code2 code3 code4 pd vdd 0 nbq_top
+{dut}
 """
+
+
+def core_node(path):
+    """ngspice name of a net inside the core, which is flat once it comes from the layout's extraction."""
+    _, netlist, _ = signoff_files()
+    extracted = re.search(r"^\.subckt\s+nbq_core\b", netlist.read_text(), re.M | re.I)
+    return "xdut.xcore." + (path.replace(".", "_") if extracted else path)
 
 
 def write_deck(name, body):
@@ -78,6 +97,34 @@ def set_code(session, code):
     session.command(f"alterparam code={code}", "reset")
 
 
+# OPERATING POINT
+
+def node_voltages(session, *nodes):
+    output = session.command("op", "print " + " ".join(f"v({node})" for node in nodes))
+    voltages = {}
+    for node in nodes:
+        found = re.search(rf"^v\({re.escape(node)}\)\s*=\s*(\S+)", output, re.M | re.I)
+        if not found:
+            raise SimulationError(f"the operating point gave no v({node})")
+        voltages[node] = float(found[1])
+    return voltages
+
+
+def check_operating_point(session, powered=True):
+    """Refuse an operating point that is not the filter's, before any figure is taken from it."""
+    supply = float(os.environ["SIGNOFF_VDD"])
+    target = float(os.environ["SIGNOFF_VCM"])
+    voltages = node_voltages(session, "iref", "outp", "outn")
+    for node in ("outp", "outn"):
+        if abs(voltages[node] - target) > OUTPUT_WINDOW:
+            raise measure.MeasurementError(
+                f"operating point: v({node}) = {voltages[node]:.3f} V, more than {OUTPUT_WINDOW} V from vcm")
+    if powered and not REFERENCE_MARGIN < voltages["iref"] < supply - REFERENCE_MARGIN:
+        raise measure.MeasurementError(
+            f"operating point: the iref pin sits at {voltages['iref']:.3f} V, so the macro does not take the reference")
+    return voltages
+
+
 # TRIM
 
 def trim(session, folder):
@@ -92,8 +139,10 @@ def trim(session, folder):
 
     low, high = CODES[0], CODES[-1]
     if cutoff(low) >= TARGET_MHZ:
+        check_operating_point(session)
         return low, cutoffs
     if cutoff(high) <= TARGET_MHZ:
+        check_operating_point(session)
         return high, cutoffs
     while high - low > 1:
         middle = (low + high) // 2
@@ -103,6 +152,7 @@ def trim(session, folder):
             high = middle
     best = min((low, high), key=lambda code: abs(math.log(cutoff(code) / TARGET_MHZ)))
     set_code(session, best)
+    check_operating_point(session)
     return best, cutoffs
 
 

@@ -147,6 +147,37 @@ def rejection(freq, h_signal, h_supply, fmax=1e6):
     return float(worst_db), _log_interp(freq, rejection_db, 1e6)
 
 
+# LOOP GAIN
+
+def tian_loop_gain(v1, i1, v2, i2):
+    """Loop gain from a Tian probe: voltage injection gives v1, i1 and current injection v2, i2."""
+    values = [np.asarray(value, dtype=complex) for value in (v1, i1, v2, i2)]
+    if len({value.shape for value in values}) != 1 or values[0].ndim != 1 or values[0].size < 2:
+        raise MeasurementError("the four probe records must be one-dimensional and of one length")
+    v1, i1, v2, i2 = values
+    return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+
+
+def phase_margin(freq, gain):
+    """Phase margin in degrees and crossing frequency at the first fall of |gain| through 1."""
+    freq, (gain,) = _series(freq, gain)
+    magnitude = 20 * np.log10(np.abs(gain))
+    if magnitude[0] <= 0:
+        raise MeasurementError(f"loop gain is {magnitude[0]:.1f} dB at {freq[0]:.4g} Hz, so the loop does not regulate")
+    falls = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
+    if falls.size == 0:
+        raise MeasurementError("loop gain never falls through 0 dB in the sweep")
+    k = falls[0]
+    fraction = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase = phase - 360 * np.round(phase[0] / 360)
+    if abs(phase[0]) > 90:
+        raise MeasurementError(f"loop gain has {phase[0]:.0f} deg at {freq[0]:.4g} Hz, so the feedback is positive")
+    crossing_phase = phase[k] + fraction * (phase[k + 1] - phase[k])
+    crossing = math.exp(math.log(freq[k]) + fraction * math.log(freq[k + 1] / freq[k]))
+    return float(180 + crossing_phase), float(crossing)
+
+
 # TRANSIENT
 
 def third_harmonic(time, v, frequency, periods):
@@ -197,6 +228,19 @@ def settling_time(time, v, start, tolerance=0.01, final_window=0.2):
     last = outside[-1]
     fraction = excess[last] / (excess[last] - excess[last + 1])
     return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
+
+
+def falling_crossing(time, v, after, level):
+    """First time after a start at which a signal falls through a level."""
+    time, (v,) = _series(time, v)
+    index = np.nonzero(time >= after)[0]
+    if index.size < 2 or v[index[0]] <= level:
+        raise MeasurementError(f"the signal is not above {level:.3g} at {after:.4g} s")
+    below = index[v[index] <= level]
+    if below.size == 0:
+        raise MeasurementError(f"the signal never falls through {level:.3g}")
+    k = below[0]
+    return float(time[k - 1] + (v[k - 1] - level) / (v[k - 1] - v[k]) * (time[k] - time[k - 1]))
 
 
 def common_mode_error(time, v, after, target):

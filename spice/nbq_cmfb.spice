@@ -2,12 +2,15 @@
 .subckt nbq_cmfb outp outn vcm cmc vbc pdb vdd vss
 
 * SENSE
-* 1 MOhm a side keeps the sense loss near 3% of Gm
-xrs1 outp sense vss sky130_fd_pr__res_high_po w=0.35 l=1000
-xrs2 outn sense vss sky130_fd_pr__res_high_po w=0.35 l=1000
+* about 1.1 MOhm a side keeps the sense loss near 3% of Gm; drawn as a chain of equal segments
+xrs1 outp sense vss sky130_fd_pr__res_high_po_0p35 l=1000
+xrs2 outn sense vss sky130_fd_pr__res_high_po_0p35 l=1000
 * Bypass MIM across each resistor, 0.2 pF, so the resistor parasitics put no pole into the loop.
-xcs1 outp sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcs2 outn sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Each is split into antiparallel halves, top plate first, as drawn.
+xcs1a outp sense sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcs1b sense outp sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcs2a outn sense sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcs2b sense outn sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 * ERROR PAIR
 * weak inversion, 3.5 uA a side, for the most gm per current
@@ -22,9 +25,4 @@ xmp2 cmc cmc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.5
 
 * POWER-DOWN
 xmoff cmc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRE-LOAD ESTIMATES
-cwsense sense vss 5f
-cwst st vss 3f
-cwcmc cmc vss 10f
 .ends nbq_cmfb

@@ -26,8 +26,4 @@ xmf2b outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=1
 * one third of I(code), a copy of the CMFB diode; short to keep the ctl node light
 xmc1 outp ctl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmc2 outn ctl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* WIRE-LOAD ESTIMATES
-cwsp sp vss 3f
-cwsn sn vss 3f
 .ends nbq_gm

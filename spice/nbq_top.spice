@@ -1,6 +1,6 @@
 * nbq_top
 .subckt nbq_top inp inn outp outn vcm iref code0 code1 code2 code3 code4 pd vdd vss
-xcore inp inn outp outn vcm vbn vbp vbc vtune pd pdb ctla ctla ctlb ctlb vdd vss nbq_core
+xcore inp inn outp outn vcm vbn vbp vbc vtune pdb ctla ctla ctlb ctlb vdd vss nbq_core
 xbias iref code0 code1 code2 code3 code4 pd vbn vbp vbc itune pdb vdd vss nbq_bias
 xtune itune vcm vbn vtune pd vdd vss nbq_tune
 .ends nbq_top

@@ -165,6 +165,16 @@ def test_settling_time_bad_records_raise():
         measure.settling_time(time, v, 5e-6)
 
 
+def test_falling_crossing():
+    time, v = step(4e-6, final=-1.8)
+    crossing = measure.falling_crossing(time, 1.8 + v, START, 0.9)
+    assert crossing == pytest.approx(START + TAU * math.log(2), rel=1e-3)
+    with pytest.raises(MeasurementError, match="not above"):
+        measure.falling_crossing(time, 1.8 + v, 3e-6, 0.9)
+    with pytest.raises(MeasurementError, match="never"):
+        measure.falling_crossing(time, 1.8 + 0.1 * v, START, 0.9)
+
+
 def test_common_mode_error():
     time, v = step(4e-6, final=-0.05)
     assert measure.common_mode_error(time, 0.9 + v, 0.0, 0.9) == pytest.approx(0.05, rel=1e-6)
@@ -190,3 +200,41 @@ def test_worst_ignores_order(kind, label):
 def test_worst_bad_input_raises(figures, kind):
     with pytest.raises(MeasurementError):
         measure.worst(figures, kind)
+
+
+# LOOP GAIN
+
+def two_pole_loop(freq, dc_gain=1000, first=1e3, second=1e6):
+    s = 1j * np.asarray(freq)
+    return dc_gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_of_two_pole_loop():
+    freq = np.logspace(2, 9, 701)
+    margin, crossing = measure.phase_margin(freq, two_pole_loop(freq))
+    # |T| = 1 where (f/1k) * sqrt(1 + (f/1M)^2) = 1000, about 786 kHz, and the phase there is -90 - 38.2 deg.
+    assert crossing == pytest.approx(786e3, rel=0.01)
+    assert margin == pytest.approx(51.8, abs=0.3)
+    wider = measure.phase_margin(freq, two_pole_loop(freq, second=1e7))[0]
+    assert wider > margin + 20
+
+
+def test_phase_margin_refuses_weak_or_positive_loops():
+    freq = np.logspace(2, 9, 701)
+    with pytest.raises(MeasurementError, match="regulate"):
+        measure.phase_margin(freq, 0.3 * two_pole_loop(freq, dc_gain=1))
+    with pytest.raises(MeasurementError, match="positive"):
+        measure.phase_margin(freq, -two_pole_loop(freq))
+    with pytest.raises(MeasurementError, match="never falls"):
+        measure.phase_margin(freq[freq < 1e4], two_pole_loop(freq[freq < 1e4]))
+
+
+def test_tian_probe_of_ideal_loop():
+    # An ideal loop broken between a stiff output and a gate: the voltage injection gives v1 = 1/(1+T)
+    # with no current, and the current injection flows whole into the stiff output with no voltage.
+    loop = two_pole_loop(np.logspace(2, 9, 71))
+    v1, i1 = 1 / (1 + loop), np.zeros_like(loop)
+    v2, i2 = np.zeros_like(loop), np.ones_like(loop)
+    assert measure.tian_loop_gain(v1, i1, v2, i2) == pytest.approx(loop, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        measure.tian_loop_gain(v1, i1, v2, i2[:-1])
