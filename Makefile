@@ -2,8 +2,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 BENCHES := response psrr hd3 wakeup pd loops noise cell
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+LAYOUT := $(wildcard layout/*.py)
 
-.PHONY: all deps response test signoff corners lock clean
+.PHONY: all deps layout response test signoff corners crossings lock clean
 
 all: test signoff
 
@@ -14,15 +16,27 @@ build/deps.stamp:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
 	touch $@
 
+# LAYOUT
+layout: build/gds/nbq_core.gds build/gds/nbq_bias.gds build/gds/nbq_tune.gds
+
+build/gds/nbq_core.gds: $(LAYOUT)
+	$(KLAYOUT_PYTHON) layout/nbq_core.py
+
+build/gds/nbq_bias.gds: layout/bias.py layout/devices.py
+	$(KLAYOUT_PYTHON) layout/bias.py
+
+build/gds/nbq_tune.gds: layout/tune.py layout/devices.py
+	$(KLAYOUT_PYTHON) layout/tune.py
+
 # MAIN JOB
-response: deps
+response: deps layout
 	signoff sim signoff/biquad.toml response --corner tt
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
-signoff: deps
+signoff: deps layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
@@ -31,9 +45,13 @@ lock:
 	signoff lock
 
 # Every bench at every corner, one at a time, outside CI
-corners: deps
+corners: deps layout
 	for bench in $(BENCHES); do for corner in $(CORNERS); do \
 	  signoff sim signoff/biquad.toml $$bench --corner $$corner --out build/corners/$$bench.$$corner | head -1; done; done
+
+# Each bench once at the crossings of the specification's ranges, written to doc/crossings.md
+crossings: deps layout
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build spec

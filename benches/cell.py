@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -7,27 +8,27 @@ from scipy.optimize import brentq
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from nunatak import measure
-from nunatak.bench import REFERENCE, main, write_deck
-from nunatak.spice import Session
+from nunatak.bench import LEVELS_ABOVE, REFERENCE, main, write_deck
+from nunatak.spice import Session, SimulationError, signoff_files
 
 CODE = 11
 TARGET_Q = 0.8637
 FREQUENCY = 10e3
 
-# One cell whose outputs are held at vcm, so that the currents into the holding sources give Gm and the
-# output conductance. Its own CMFB closes the common-mode loop on the same nodes. A second CMFB alone
-# on its own held pair gives the sense conductance.
+# The core with node A brought out as two more ports, so that both node pairs and the input can be held
+# at vcm by sources. The currents into the holding sources give each Gm and the loss on each node.
 BLOCK = f"""
-.param input_ac=1 output_ac=0
+.param input_ac=0 a_ac=0 b_ac=0
 vsup vdd 0 {{vdd}}
 vsupref vddref 0 {{vdd}}
 vcmsource vcm 0 {{vcm}}
-{REFERENCE}vinp inp 0 dc {{vcm}} ac {{0.5*input_ac}}
+{REFERENCE}
+vinp inp 0 dc {{vcm}} ac {{0.5*input_ac}}
 vinn inn 0 dc {{vcm}} ac {{-0.5*input_ac}}
-voutp outp 0 dc {{vcm}} ac {{0.5*output_ac}}
-voutn outn 0 dc {{vcm}} ac {{-0.5*output_ac}}
-vsensep sensep 0 dc {{vcm}} ac {{0.5*output_ac}}
-vsensen sensen 0 dc {{vcm}} ac {{-0.5*output_ac}}
+vap ap 0 dc {{vcm}} ac {{0.5*a_ac}}
+van an 0 dc {{vcm}} ac {{-0.5*a_ac}}
+voutp outp 0 dc {{vcm}} ac {{0.5*b_ac}}
+voutn outn 0 dc {{vcm}} ac {{-0.5*b_ac}}
 vpd pd 0 0
 vcode0 code0 0 {{vdd*{CODE & 1}}}
 vcode1 code1 0 {{vdd*{CODE >> 1 & 1}}}
@@ -36,10 +37,29 @@ vcode3 code3 0 {{vdd*{CODE >> 3 & 1}}}
 vcode4 code4 0 {{vdd*{CODE >> 4 & 1}}}
 xbias iref code0 code1 code2 code3 code4 pd vbn vbp vbc itune pdb vdd 0 nbq_bias
 xtune itune vcm vbn vtune pd vdd 0 nbq_tune
-xcell inp inn outp outn ctl vbp vbn vtune vdd 0 nbq_gm
-xcmfb outp outn vcm ctl vbc pdb vdd 0 nbq_cmfb
-xsense sensep sensen vcm cmcsense vbc pdb vdd 0 nbq_cmfb
+xcore inp inn outp outn vcm vbn vbp vbc vtune pdb ctla ctla ctlb ctlb vdd 0 ap an nbq_core_open
 """
+
+
+def open_core():
+    """The simulated nbq_core, extracted or schematic, with its nets ap and an added to its ports."""
+    _, netlist, _ = signoff_files()
+    for source in [netlist, *LEVELS_ABOVE]:
+        found = re.search(r"^\.subckt\s+nbq_core\b.*?^\.ends\b.*?$", source.read_text(), re.M | re.S | re.I)
+        if found:
+            break
+    else:
+        raise SimulationError("no nbq_core subcircuit in the netlist or the levels above")
+    lines = found[0].splitlines()
+    header = 1
+    while lines[header].startswith("+"):
+        header += 1
+    body = "\n".join(lines[header:])
+    if not (re.search(r"\sap\s", body) and re.search(r"\san\s", body)):
+        raise SimulationError("the nbq_core netlist names no nets ap and an")
+    lines[0] = re.sub(r"nbq_core", "nbq_core_open", lines[0], count=1, flags=re.I)
+    lines[header - 1] += " ap an"
+    return "\n".join(lines) + "\n"
 
 
 def differential_current(session, folder, name, source_p, source_n):
@@ -56,16 +76,26 @@ def capacitor_ratio(gm, loss_a, loss_b):
     return brentq(quality, 0.1, 10)
 
 
+def drive(session, source):
+    session.command(*(f"alterparam {name}={int(name == source)}" for name in ("input_ac", "a_ac", "b_ac")), "reset")
+
+
 def run():
-    deck, folder = write_deck("cell", BLOCK)
+    deck, folder = write_deck("cell", open_core() + BLOCK)
     with Session(deck, folder) as session:
-        gm = differential_current(session, folder, "gm", "voutp", "voutn")
-        session.command("alterparam input_ac=0", "alterparam output_ac=1", "reset")
-        node = -differential_current(session, folder, "node", "voutp", "voutn")
-        sense = -differential_current(session, folder, "sense", "vsensep", "vsensen")
-    output = node - sense
-    loss_a, loss_b = 3 * output + sense, output + sense
-    return {"gm_us": gm * 1e6, "output_us": output * 1e6, "sense_us": sense * 1e6,
+        drive(session, "input_ac")
+        gm1 = differential_current(session, folder, "input", "vap", "van")
+        drive(session, "a_ac")
+        node_a = -differential_current(session, folder, "a_on_a", "vap", "van")
+        gm3 = differential_current(session, folder, "a_on_b", "voutp", "voutn")
+        drive(session, "b_ac")
+        gm4 = -differential_current(session, folder, "b_on_a", "vap", "van")
+        loss_b = -differential_current(session, folder, "b_on_b", "voutp", "voutn")
+
+    # Gm2 damps node A with the loss there, so the mean of the other three cells stands in for it.
+    gm = (gm1 + gm3 + gm4) / 3
+    loss_a = node_a - gm
+    return {"gm_us": gm * 1e6, "gm1_us": gm1 * 1e6, "gm3_us": gm3 * 1e6, "gm4_us": gm4 * 1e6,
             "loss_a_pct": 100 * loss_a / gm, "loss_b_pct": 100 * loss_b / gm,
             "ratio": capacitor_ratio(gm, loss_a, loss_b)}
 

@@ -19,6 +19,13 @@ xcore inp inn outp outn vcm vbn vbp vbc vtune pdb ctla cfba ctlb cfbb vdd 0 nbq_
 xbias iref code0 code1 code2 code3 code4 pd vbn vbp vbc itune pdb vdd 0 nbq_bias
 xtune itune vcm vbn vtune pd vdd 0 nbq_tune
 
+* LINES BETWEEN THE BLOCKS
+cwvbn vbn 0 30f
+cwvbp vbp 0 30f
+cwvbc vbc 0 30f
+cwvtune vtune 0 30f
+cwpdb pdb 0 30f
+
 * PROBES
 vprobea ctla cfba dc 0 ac 0
 iprobea 0 ctla dc 0 ac 0

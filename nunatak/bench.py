@@ -11,7 +11,8 @@ TARGET_MHZ = 1.0
 OUTPUT_WINDOW = 0.15
 REFERENCE_MARGIN = 0.2
 CODES = range(32)
-LEVELS_ABOVE = [Path(__file__).resolve().parents[1] / "spice" / name for name in ("nbq_core.spice", "nbq_top.spice")]
+# The core comes from the netlist that signoff hands over, extracted from the layout, so only the top level is added.
+LEVELS_ABOVE = [Path(__file__).resolve().parents[1] / "spice" / "nbq_top.spice"]
 
 
 # FIXTURE
@@ -71,10 +72,10 @@ cloadn outn 0 1p
 
 
 def core_node(path):
-    """ngspice name of a net inside the core, which is flat once it comes from the layout's extraction."""
+    """ngspice name of a net inside the core, which is flat when it comes from the layout's extraction."""
     _, netlist, _ = signoff_files()
-    extracted = re.search(r"^\.subckt\s+nbq_core\b", netlist.read_text(), re.M | re.I)
-    return "xdut.xcore." + (path.replace(".", "_") if extracted else path)
+    hierarchical = re.search(r"^\.subckt\s+nbq_clamp\b", netlist.read_text(), re.M | re.I)
+    return "xdut.xcore." + (path if hierarchical else path.replace(".", "_"))
 
 
 def write_deck(name, body):
@@ -130,6 +131,13 @@ def check_operating_point(session, powered=True):
 def trim(session, folder):
     """Bisection for the code whose cutoff lies nearest 1 MHz; the cutoff rises with the code."""
     cutoffs = {}
+    if "SIGNOFF_CODE" in os.environ:
+        fixed = int(float(os.environ["SIGNOFF_CODE"]))
+        if fixed not in CODES:
+            raise measure.MeasurementError(f"code {fixed} is outside 0 to 31")
+        set_code(session, fixed)
+        check_operating_point(session)
+        return fixed, cutoffs
 
     def cutoff(code):
         if code not in cutoffs:

@@ -37,33 +37,25 @@ xmpdoff vbd pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 * VBN DIODE
 * I(code) into a copy of one tail
 xmpn vbn vbd vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=3 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xmn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=6 ad=8.7 as=10.15 pd=61.74 ps=72.03
+xmn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=4 ad=4.35 as=6.525 pd=30.58 ps=45.87
 xmnoff vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VBP DIODE
 * A copy of one tail on vbn feeds the fixed-load diode, so the loads follow the tails at wake-up and
 * no lead current is pushed through the clamps into the vcm pin. Each unit carries I(code)/3.
-xmnl vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=6 ad=8.7 as=10.15 pd=61.74 ps=72.03
-xmpl vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=3 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xmnl vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=4 ad=4.35 as=6.525 pd=30.58 ps=45.87
+xmpl vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=3.48 as=4.06 pd=26.32 ps=30.74
 xmpoff vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VBC DIODE
 * 2/3 I(code) into a copy of the CMFB tail, low VDSAT for headroom at ss_cold. It is fed from the DAC
 * diode, so the CMFB holds the common mode while the tails come up and the clamp detector has its reference.
 xmpc vbc vbd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xmc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=1.45 as=2.9 pd=11.16 ps=22.32
 xmcoff vbc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TUNE CURRENT
 * I(code)/3 for the degeneration replica
 xmpt itune vbd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* WIRE-LOAD ESTIMATES
-cwvref vref vss 10f
-cwvbd vbd vss 20f
-cwvbp vbp vss 20f
-cwvbn vbn vss 20f
-cwvbc vbc vss 10f
-cwitune itune vss 5f
-cwpdb pdb vss 10f
 .ends nbq_bias

@@ -2,9 +2,9 @@
 .subckt nbq_cmfb outp outn vcm cmc vbc pdb vdd vss
 
 * SENSE
-* about 1.1 MOhm a side keeps the sense loss near 3% of Gm; drawn as a chain of equal segments
-xrs1 outp sense vss sky130_fd_pr__res_high_po_0p35 l=1000
-xrs2 outn sense vss sky130_fd_pr__res_high_po_0p35 l=1000
+* about 1.3 MOhm a side keeps the sense loss near 2.3% of Gm; drawn as a chain of equal segments
+xrs1 outp sense vss sky130_fd_pr__res_high_po_0p35 l=1200
+xrs2 outn sense vss sky130_fd_pr__res_high_po_0p35 l=1200
 * Bypass MIM across each resistor, 0.2 pF, so the resistor parasitics put no pole into the loop.
 * Each is split into antiparallel halves, top plate first, as drawn.
 xcs1a outp sense sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
@@ -16,12 +16,12 @@ xcs2b sense outn sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 * weak inversion, 3.5 uA a side, for the most gm per current
 xme1 dsense sense st vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xme2 cmc vcm st vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmet st vbc vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xmet st vbc vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=1.45 as=2.9 pd=11.16 ps=22.32
 
 * DIODE LOADS
 * cmc sits on the vcm side, the copy of the common-mode loads
-xmp1 dsense dsense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp2 cmc cmc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp1 dsense dsense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmp2 cmc cmc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * POWER-DOWN
 xmoff cmc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
