@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LAYOUT := $(wildcard layout/*.py)
 
-.PHONY: all deps layout response test signoff corners crossings lock clean
+.PHONY: all deps layout picture response test signoff corners crossings lock clean
 
 all: test signoff
 
@@ -27,6 +27,10 @@ build/gds/nbq_bias.gds: layout/bias.py layout/devices.py
 
 build/gds/nbq_tune.gds: layout/tune.py layout/devices.py
 	$(KLAYOUT_PYTHON) layout/tune.py
+
+# Picture of the drawn core for the README
+picture: build/gds/nbq_core.gds
+	$(KLAYOUT_PYTHON) scripts/layout_png.py
 
 # MAIN JOB
 response: deps layout

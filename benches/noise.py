@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from nunatak import measure
 from nunatak.bench import ac_response, fixture, main, trim, write_deck
-from nunatak.spice import Session, SimulationError
+from nunatak.spice import Session, SimulationError, signoff_files
 
 START = 10e3
 STOP = 1e6
@@ -22,8 +22,38 @@ GROUPS = {
     "bias": r"xdut\.x(bias|tune)\.",
     "source": r"^rin[pn]$",
 }
+SIGNALS = ("inp", "inn", "ap", "an", "outp", "outn")
 SUFFIX = re.compile(r"(\.(1overf|id|ig[bds]|rb(db|pb|pd|ps|sb)|rd|rg|rs)|_1overf|_thermal)$")
 PREFIX = re.compile(r"^onoise_total(_r\.|\.|_)")
+
+
+def extracted_groups():
+    """Part of each device of a flat extracted core, told by the nets it joins, since extraction renumbers it."""
+    _, netlist, _ = signoff_files()
+    found = re.search(r"^\.subckt\s+nbq_core\b.*?^\.ends", netlist.read_text(), re.M | re.S | re.I)
+    if not found or re.search(r"^x\S*\s.*\bnbq_gm\b", found[0], re.M | re.I):
+        return {}
+    groups = {}
+    for line in found[0].lower().splitlines():
+        fields = line.split()
+        if not fields or not fields[0].startswith("x"):
+            continue
+        nets, model = fields[1:5], next((field for field in fields if field.startswith("sky130")), "")
+        gate = nets[1]
+        if "res_high_po" in model:
+            group = "sense"
+        elif "nfet_01v8_lvt" in model:
+            group = "degeneration" if gate == "vtune" else "pairs" if gate in SIGNALS else "other"
+        elif "nfet_01v8" in model and gate == "vbn" and any(re.match(r"xgm\d_s[pn]$", net) for net in nets):
+            group = "tails"
+        elif "pfet_01v8" in model and gate in ("vbp", "ctla", "ctlb"):
+            group = "loads"
+        elif any(net.startswith("xcmfb") for net in nets):
+            group = "cmfb"
+        else:
+            group = "other"
+        groups[fields[0]] = group
+    return groups
 
 
 def by_device(session, folder, total):
@@ -47,9 +77,12 @@ def by_device(session, folder, total):
         raise measure.MeasurementError(f"the devices' noise adds up to {np.sqrt(power):.3g} V against {total:.3g} V")
     (folder / "noise_by_device.txt").write_text("".join(
         f"{name} {100 * value / power:.3f}\n" for name, value in sorted(values.items(), key=lambda item: -item[1])))
+    core = extracted_groups()
     shares = dict.fromkeys(GROUPS, 0.0) | {"other": 0.0}
     for name, value in values.items():
-        group = next((group for group, pattern in GROUPS.items() if re.search(pattern, name)), "other")
+        found = re.search(r"xdut\.xcore\.(x\w+)\.", name)
+        group = core.get(found[1] if found else None) or next(
+            (group for group, pattern in GROUPS.items() if re.search(pattern, name)), "other")
         shares[group] += 100 * value / power
     return {f"share_{group}_pct": share for group, share in shares.items()}
 

@@ -3,8 +3,11 @@ Design review of the plan
 
 We reviewed the architecture plan against the specification by reading it and
 working its budgets by hand at the worst corners, with the real loads and
-parasitics counted. Nothing was simulated for the review. Cases R1 to R6 come
-from the first reading and R7 from a second reading of the plan.
+parasitics counted. Nothing was simulated for that review. Cases R1 to R6 come
+from the first reading and R7 from a second reading of the plan. The first cut
+was then reviewed by running it (R8 to R17), the drawing of the core raised
+R18 to R20, and the changes to the bias and the clamp release were reviewed
+once more by a reviewer who had no part in them (R21 to R23).
 
 Cases
 -----
@@ -55,7 +58,7 @@ parameters show. No limit of the specification was changed to close one.
        ff_cold.
      - Row hd3 (bench hd3) at every corner, and row idd (bench wakeup) at tt
        for the larger tails. The hd3 run at ff_cold with code 0, outside CI,
-       is not run yet.
+       is recorded in doc/crossings.md.
    * - R3
      - With CA floating, node A has only 60 to 100 fF of parasitics per side
        in common mode, while CMFB A drives six load gates of about 80 fF
@@ -136,12 +139,187 @@ The rows named with them are the ones that cover them in sign-off.
 - Latch-up after power-down release.
 - The drive of iref and vcm in normal operation, with the bench sources of
   the specification.
-- Differential supply rejection with mismatch (row psrr, bench psrr, 20
-  mismatch samples at tt).
-- Thermal noise of about 90 µVrms, well inside the stretch row noise, which
-  is printed only.
+- Differential supply rejection with mismatch at tt (row psrr, bench psrr,
+  20 mismatch samples). This entry did not hold at every crossing, see R10.
 - Wake-up time of the filter and of the bias nodes (row wake_settle).
 - MIM and core area, about 4000 µm² of MIM inside the plan's core budget of
   150 µm × 150 µm.
 - CPU time of CI, about 45 CPU-minutes in all. This is close to 10 minutes
   on 8 cores and 30 minutes on 2.
+
+Review of the first cut and of the drawn core
+---------------------------------------------
+
+Cases R8 to R17 were found by running the first cut one bench at a time at the
+five corners and at crossings of the specification's ranges, and by reading
+the changed plan for the power-down release and the layout. R18 to R20 came up
+while the core was drawn. R21 to R23 come from one reviewer who had no part in
+the changes to the bias and the release and who read only the specification,
+the plan and the changed schematics. Unless a case says otherwise, the figures
+come from one ``signoff run signoff/biquad.toml`` on the extracted core, bias
+and tune (the same run as the README's table).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - At ff, 1.62 V, 85 °C with passives low the bench's exp() reference
+       source gave an operating point with the iref node at 97 V. The response
+       bench trimmed to code 0 and read 3.03 MHz, the hd3 transient stopped,
+       and loop A had no crossing.
+     - High
+     - Every bench feeds iref from a pfet_01v8 mirror output from vddref
+       with 10 MΩ beside it, and refuses an operating point whose iref pin
+       or outputs are not the filter's
+       (doc/failures/reference_source_false_operating_point.md).
+     - Project corner ff_hot_low_supply, where every row runs. The response
+       bench trims to code 13 there and reads 0.996 MHz.
+   * - R9
+     - After pd fell the clamps let go before the tails conducted. Node A and
+       the outputs went to vdd for about 1 µs, and at ff_cold the output
+       overshot to 210 mV for a final 95 mV and settled in 3.17 µs.
+     - High
+     - The fixed loads follow the tails (vbp is fed by a tail copy on vbn),
+       and each clamp lets go only when a copy of the tail current beats a
+       reference from vbc (doc/failures/outputs_at_rail_on_wakeup.md).
+     - Rows wake_settle (2.52 µs at worst, ff_cold) and the project row
+       wake_excursion (58.0 mV at worst, ss_hot, held to 100 mV). The
+       wakeup bench prints the release time, 0.55 to 1.05 µs after pd falls.
+   * - R10
+     - At ss, 1.62 V, −20 °C with passives low the worst of 20 mismatch
+       samples had 27.6 dB of supply rejection. The reference switch
+       saturated, so the reference current and every bias followed vdd.
+     - High
+     - The switch is 10 µm wide and stays in triode
+       (doc/failures/reference_switch_saturated.md).
+     - Project corner ss_cold_passives_low with the project row
+       psrr_crossing, 20 samples, 47.9 dB at worst.
+   * - R11
+     - signoff refused a wake-up error of 0.20 mV as a figure without its unit
+       prefix, so wake_cm was not measured at one crossing.
+     - Medium
+     - The wakeup and pd benches list their small figures in as_printed.
+     - Row wake_cm reads 0.20 mV at ss_hot and is judged.
+   * - R12
+     - This document claimed thermal noise of about 90 µVrms, while the
+       noise bench read 227 µVrms at tt.
+     - Medium
+     - The claim is withdrawn. The noise bench now prints each part's share
+       of the output noise from the integrated noise of every device. At tt
+       the tails give 59%, the loads 30%, the degeneration devices 6%, the
+       input pairs 4%, the source resistors 0.3% and the sense resistors
+       0.1%, for 226 µVrms input-referred.
+     - Stretch row noise, printed only (265 µVrms at worst,
+       ff_hot_low_supply, so it is missed at the hot corners).
+   * - R13
+     - Magic extracts a 0.35 µm high-resistance poly as
+       res_high_po_0p35, which netgen keeps apart from res_high_po.
+     - High
+     - The schematic names res_high_po_0p35. In this kit's library it is
+       the generic model at w = 0.35 µm, so the value at a given length did
+       not change. .noise shows that the segments make noise (R12).
+     - lvs in signoff/core.toml, rows loss_a and loss_b.
+   * - R14
+     - netgen does not permute a MIM's plates, so antiparallel halves in the
+       layout do not match one schematic device.
+     - High
+     - CA, CB and the CMFB bypass capacitors are written as their two
+       halves, top plate first, as drawn.
+     - lvs in signoff/core.toml. Every bench was rerun on the schematic with
+       the halves at tt before the core was drawn.
+   * - R15
+     - An RC on the clamp gates lets each half of a transmission gate go at
+       its own threshold, so the release time moves with the corner.
+     - High
+     - The release is taken from the bias (R9), and two inverters switch
+       both halves of each gate at one instant.
+     - Rows wake_settle and wake_excursion at every corner.
+   * - R16
+     - Minimum clamps could not sink the loads' lead current, about 34 µA a
+       side at ss_hot.
+     - Medium
+     - The loads follow the tails, so little current is left to sink, and the
+       gates are lvt devices (R21).
+     - Row wake_excursion.
+   * - R17
+     - Magic counts metal 4 over a MIM plate as more plate capacitance.
+     - Medium
+     - Metal 4 covers each plate only over its via3 strip. The extracted
+       MIM devices have their drawn W and L, so CA has 2.959 pF of MIM and
+       CB 2.805 pF, drawn and extracted alike. The wiring adds 0.121 pF and
+       0.091 pF (scripts/capacitance.py on the extraction).
+     - Row f3db in signoff/core.toml, and later model_f3db.
+   * - R18
+     - The first extraction of the drawn core trimmed to code 19 at tt with
+       a 10 kHz gain of +1.1 dB and a common-mode error of 54 mV. LVS
+       matched, but the mirrors' fingers were not those of their diodes.
+     - High
+     - Every mirror pair shares one finger width and length, in the schematic
+       and in the layout (doc/failures/finger_widths_of_mirrors.md).
+     - Every row on the extracted netlist. The tt code is now 12 and wake_cm
+       reads 2.2 mV there.
+   * - R19
+     - signoff fails a row of kind analog while any cell of its bench has no
+       layout, so f3db in signoff/core.toml could not pass with nbq_bias and
+       nbq_tune left schematic as the plan had them.
+     - Medium
+     - nbq_bias and nbq_tune are drawn too (layout/bias.py, layout/tune.py)
+       and signed off with the core. nbq_top stays a schematic of the three
+       drawn blocks, with estimated loads on the lines between them.
+     - drc, lvs and f3db in signoff/core.toml.
+   * - R20
+     - With the fingers matched, the node A loss rose to 8.18% of Gm on the
+       schematic, over the 8% budget.
+     - Medium
+     - The sense resistors are 1200 µm long (about 1.3 MΩ a side), drawn as
+       32 segments of 37.5 µm.
+     - Rows loss_a (7.66%) and loss_b (4.06%), cell bench on the extracted
+       core.
+   * - R21
+     - At ss_cold neither half of a standard transmission gate conducts at
+       0.9 V, so the clamps did not hold. The common-mode loads led and the
+       fixed loads lagged, and the outputs swung by 97 mV while clamped,
+       with 5 of 20 mismatch samples over 100 mV.
+     - High
+     - The gates are nfet_01v8_lvt (4/0.35) and pfet_01v8_lvt (8/0.35).
+       The reviewer's second proposal, feeding vbc from a tail copy, was not
+       taken, because the clamp detector then loses its prompt reference,
+       and an earlier run of that bias released the clamps at once with a
+       476 mV swing at tt (doc/failures/outputs_at_rail_on_wakeup.md).
+       Node A itself has no row yet.
+     - Row wake_excursion, 42.8 mV at ss_cold.
+   * - R22
+     - The tail copy that feeds the vbp diode has its drain at vdd minus a
+       gate voltage, so the fixed loads gain more current with vdd than the
+       tails do. The settled output common mode moves from 0.3 mV at 1.62 V
+       to 7.4 mV at 1.98 V (ff_hot, code 13), over the plan's 5 mV budget.
+     - Medium
+     - Open. The specification's 10 mV holds at every corner (6.35 mV at
+       worst, ff_hot). A lvt cascode on vbn put the copy in triode (24 mV at
+       tt, schematic), and a replica cascode at vcm has no headroom at
+       ss_cold and code 31, where vbp sits at 0.325 V. The weak common-mode
+       loop behind it also sets wake_cm_mismatch (doc/failures/wake_cm_mismatch.md).
+     - Row wake_cm at every corner. Row wake_cm_mismatch stands in
+       signoff/pending.
+   * - R23
+     - The bias and tune schematics had lost their wire-load estimates, and
+       the junction areas of the four-finger devices were those of two
+       fingers.
+     - Low
+     - Bias and tune are drawn and extracted (R19), the lines between the
+       blocks carry estimates in nbq_top, and the junction areas follow the
+       finger count.
+     - Every row on the extracted netlist.
+
+Checked by the second reviewer and found to close: the release detector lets
+go in every corner and sample that was run, the reference switch stays in
+triode at ss_cold (17 mV across it), the power-down current at ff_hot is
+158 nA on vdd and 1 nA on iref against 500 nA (5% over the plan's 150 nA
+target), the CMFB output keeps its headroom at ss_cold and code 31, and the
+trim leaves ss_hot and ff_cold at least two codes from the ends.

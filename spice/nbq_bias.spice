@@ -9,7 +9,7 @@ xinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145
 * The series switch opens the iref path in power-down, so the reference source stops at its compliance.
 * It is wide so that it stays in triode at ss, 1.62 V and -20 C. A switch that saturates there fights the
 * reference source, and the reference current then follows vdd into every bias.
-xmsw iref pdb vref vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xmsw iref pdb vref vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * 20 units of 1/4, 0.5 uA each at 10 uA
 xmref vref vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=20 ad=2.9 as=2.9 pd=40.6 ps=40.6
 xmrefoff vref pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -37,21 +37,21 @@ xmpdoff vbd pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 * VBN DIODE
 * I(code) into a copy of one tail
 xmpn vbn vbd vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=3 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xmn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=4 ad=4.35 as=6.525 pd=30.58 ps=45.87
+xmn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 xmnoff vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VBP DIODE
 * A copy of one tail on vbn feeds the fixed-load diode, so the loads follow the tails at wake-up and
 * no lead current is pushed through the clamps into the vcm pin. Each unit carries I(code)/3.
-xmnl vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=4 ad=4.35 as=6.525 pd=30.58 ps=45.87
-xmpl vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=3.48 as=4.06 pd=26.32 ps=30.74
+xmnl vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xmpl vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 xmpoff vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VBC DIODE
 * 2/3 I(code) into a copy of the CMFB tail, low VDSAT for headroom at ss_cold. It is fed from the DAC
 * diode, so the CMFB holds the common mode while the tails come up and the clamp detector has its reference.
 xmpc vbc vbd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xmc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmcoff vbc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TUNE CURRENT

@@ -16,7 +16,7 @@ xcs2b sense outn sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 * weak inversion, 3.5 uA a side, for the most gm per current
 xme1 dsense sense st vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xme2 cmc vcm st vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmet st vbc vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xmet st vbc vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * DIODE LOADS
 * cmc sits on the vcm side, the copy of the common-mode loads

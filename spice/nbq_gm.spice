@@ -13,8 +13,8 @@ xmd sp vtune sn vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435
 * TAILS
 * one I(code) each; long and wide for VDSAT near 85 mV and low gds at 0.28 V. Fingers of 15 um, as in
 * the vbn diode, because a mirror is exact only between devices of one finger width.
-xmt1 sp vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=4 ad=4.35 as=6.525 pd=30.58 ps=45.87
-xmt2 sn vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=4 ad=4.35 as=6.525 pd=30.58 ps=45.87
+xmt1 sp vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xmt2 sn vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 
 * FIXED LOADS
 * two thirds of I(code), two units of the vbp diode, in fingers of 4 um as the diode has

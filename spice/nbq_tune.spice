@@ -4,7 +4,7 @@
 * HALF-CELL REPLICA
 * gate at vcm and one tail, so xs sits where the cell sources sit
 xmr vdd vcm xs vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xmrt xs vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=4 ad=4.35 as=6.525 pd=30.58 ps=45.87
+xmrt xs vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 * a third of a tail sinks itune; in two 10 um fingers, since a third of four 15 um fingers is no whole finger
 xmrti xs vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 

@@ -14,7 +14,9 @@ nunatak-biquad is the channel-select filter of a zero-IF Bluetooth Low Energy re
  iref, code4..0, pd -+-> nbq_bias (reference, DAC) --> nbq_tune (replica, vtune)
 ```
 
-Each transconductor (nbq_gm) is an nfet_01v8_lvt pair with triode degeneration between its sources and pfet_01v8 loads. The degeneration gate comes from a replica in nbq_tune, so the degeneration conductance follows the trimmed current as the pair's gm does, and Q holds while the code moves Gm. Each node pair has its own common-mode feedback (nbq_cmfb), which steers a third of each load. In power-down the mirrors are cut, vtune goes to vss, the load gates go to vdd, the iref path opens and both node pairs are clamped to vcm (nbq_clamp).
+Each transconductor (nbq_gm) is an nfet_01v8_lvt pair with triode degeneration between its sources and pfet_01v8 loads. The degeneration gate comes from a replica in nbq_tune, so the degeneration conductance follows the trimmed current as the pair's gm does, and Q holds while the code moves Gm. Each node pair has its own common-mode feedback (nbq_cmfb), which steers a third of each load.
+
+The DAC feeds one PMOS diode, which sets the tails (vbn), the CMFB tails (vbc) and the tune current. The fixed loads are biased from a copy of one tail, so they follow the tails when the macro wakes. In power-down the mirrors are cut, vtune goes to vss, the load gates go to vdd, the iref path opens and both node pairs are clamped to vcm (nbq_clamp). Each clamp lets go once a copy of the tail current beats a reference from vbc, that is when the tails carry about 80% of their current.
 
 ## Ports
 
@@ -30,38 +32,64 @@ Each transconductor (nbq_gm) is an nfet_01v8_lvt pair with triode degeneration b
 
 ## Results
 
-All figures below come from the schematic (transistors with junction areas and estimated wire loads, no layout yet) in one `signoff run signoff/biquad.toml`. Each is the worst over the corners that its row names, with the corner where it occurs.
+Every figure below comes from one `signoff run signoff/biquad.toml` in .ci/run on a clean clone, with nbq_core, nbq_bias and nbq_tune simulated from the capacitance extraction of their layouts and nbq_top as the schematic that joins them. Each is the worst over the corners that its row names, with the corner where it occurs. The corners are the five of the specification and two crossings kept as project corners (ff_hot_low_supply is ff, 1.62 V, 85 °C, passives low; ss_cold_passives_low is ss, 1.62 V, −20 °C, passives low).
 
-| Row | Limit | Worst | Corner |
+| Row | Limit | Worst | Corner | Netlist |
+|---|---|---|---|---|
+| f3db | 0.95 to 1.05 MHz | 0.980 to 1.017 MHz | ff_cold, ss_cold_passives_low | extracted |
+| ripple | 0.2 to 0.8 dB | 0.448 to 0.586 dB | ff_hot_low_supply, ss_cold | extracted |
+| response_tt | ≤ 0.5 dB | 0.249 dB | tt | extracted |
+| response | ≤ 1.0 dB | 0.357 dB | ff_cold | extracted |
+| psrr, 20 mismatch samples | ≥ 40 dB | 50.6 dB | tt | extracted |
+| psrr_crossing (project), 20 samples | ≥ 40 dB | 47.9 dB | ss_cold_passives_low | extracted |
+| psrr_1meg (stretch) | ≥ 50 dB | 51.0 dB | tt | extracted |
+| hd3 | ≤ −40 dBc | −52.8 dBc | ff_cold | extracted |
+| wake_settle | ≤ 5 µs | 2.52 µs | ff_cold | extracted |
+| wake_cm | ≤ 10 mV | 6.35 mV | ff_hot | extracted |
+| wake_excursion (project) | ≤ 100 mV | 58.0 mV | ss_hot | extracted |
+| wake_cm_mismatch (project), 20 samples | ≤ 10 mV | 11.3 mV, missed | tt | extracted |
+| idd | ≤ 200 µA | 161 µA | tt | extracted |
+| ipd | ≤ 500 nA | 158 nA | ff_hot | extracted |
+| ipd_total (vdd and iref pins) | ≤ 500 nA | 159 nA | ff_hot | extracted |
+| cm_pm, codes 0 and 31 | ≥ 55° | 67.8° | ff_cold | extracted |
+| noise (stretch) | ≤ 250 µVrms | 265 µVrms, missed | ff_hot_low_supply | extracted |
+| loss_a (project) | ≤ 8% of Gm | 7.66% | tt | extracted |
+| loss_b (project) | ≤ 5% of Gm | 4.06% | tt | extracted |
+| model_f3db | ≤ 3% | not measured, the model is not built | | |
+
+The same run of `signoff run signoff/core.toml` signs off the three drawn blocks with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netgen, and its row f3db at 0.980 MHz at worst (ff_cold) on the extracted netlists. Its verdict is SIGNOFF PASS. Its planted layout fault (a missing via on the degeneration gates) is caught by LVS.
+
+The response bench picks code 12 at tt, 12 at ss_cold, 26 at ss_hot, 4 at ff_cold, 13 at ff_hot, 13 at ff_hot_low_supply and 6 at ss_cold_passives_low. The stretch row noise is printed only and gates nothing. It reads 226 µVrms at tt, where the tails give 59% of the output noise and the loads 30%. The supply current is only held at tt. It reaches 259 µA at ss_hot with code 26.
+
+wake_cm_mismatch is missed in 2 of 20 samples and stands in signoff/pending with three recorded attempts (doc/failures/wake_cm_mismatch.md). The specification's own row wake_cm holds at every corner. The crossings of the specification's ranges were run once outside CI (`make crossings`, doc/crossings.md). The model and its planted fault are not built yet and are listed in signoff/pending.
+
+## Layout
+
+The blocks are drawn with klayout.db by the scripts in layout/, one block a file, and assembled by layout/nbq_core.py. `make layout` writes the GDS files under build/gds/, which are never committed. scripts/layout_png.py draws doc/nbq_core.png.
+
+![nbq_core](doc/nbq_core.png)
+
+The core places the four transconductors, both CMFBs and both clamps in one row over a channel of met3 tracks, with the bias lines under a met4 shield on vss, and the capacitor array below the channel. Node A and node B run as neighbouring tracks with mirrored drops.
+
+| Cell | Size | Area (signoff) | Wiring capacitance (signoff) |
 |---|---|---|---|
-| f3db | 0.95 to 1.05 MHz | 0.989 MHz | ff_cold |
-| ripple | 0.2 to 0.8 dB | 0.440 dB | ff_hot |
-| response_tt | ≤ 0.5 dB | 0.059 dB | tt |
-| response | ≤ 1.0 dB | 0.183 dB | ff_cold |
-| psrr, 20 mismatch samples | ≥ 40 dB | 61.5 dB | tt, sample 7 |
-| psrr_1meg (stretch) | ≥ 50 dB | 61.7 dB | tt, sample 7 |
-| hd3 | ≤ −40 dBc | −52.3 dBc | ff_cold |
-| wake_settle | ≤ 5 µs | 3.17 µs | ff_cold |
-| wake_cm | ≤ 10 mV | 2.31 mV | ff_cold |
-| idd | ≤ 200 µA | 138 µA | tt |
-| ipd | ≤ 500 nA | 52.8 nA | ff_hot |
-| ipd_total (vdd and iref pins) | ≤ 500 nA | 52.9 nA | ff_hot |
-| cm_pm, codes 0 and 31 | ≥ 55° | 69.7° | ff_cold |
-| noise (stretch) | ≤ 250 µVrms | 264 µVrms, missed | ff_hot |
-| loss_a | ≤ 8% of Gm | 7.98% | tt |
-| loss_b | ≤ 5% of Gm | 4.52% | tt |
-| model_f3db | ≤ 3% | not measured, the model is not built | |
+| nbq_core | 423.5 µm × 135.8 µm | 57 492 µm² | 1817 fF |
+| nbq_bias | 100.4 µm × 56.1 µm | 5 614 µm² | 429 fF |
+| nbq_tune | 46.4 µm × 23.1 µm | 1 072 µm² | 41 fF |
 
-The response bench picks code 11 at tt, 12 at ss_cold, 24 at ss_hot, 3 at ff_cold and 11 at ff_hot. The stretch row noise is printed only and gates nothing. It reads 227 µVrms at tt and 259 µVrms at ss_hot on the same run.
+Magic extracts every MIM at its drawn width and length, because metal 4 covers each plate only over its via3 strip. The wiring adds about 4% to CA and 3% to CB (scripts/capacitance.py on build/extracted/nbq_core.spice, differential values at the typical corner, without the 1 pF bench loads).
 
-Nothing here is extracted yet. The layout, the model and their planted faults are listed in signoff/pending.
+| Capacitor | Drawn MIM | Extracted MIM | Extracted wiring | Extracted sum |
+|---|---|---|---|---|
+| CA | 2.959 pF | 2.959 pF | 0.121 pF | 3.080 pF |
+| CB | 2.805 pF | 2.805 pF | 0.091 pF | 2.896 pF |
 
 ## Set-up
 
-The project needs ngspice, the SKY130 kit under PDK_ROOT, Python 3 and `signoff`, the sign-off command installed on this machine. The Makefile installs numpy, scipy and pytest with pip.
+The project needs ngspice, Magic, netgen and KLayout, the SKY130 kit under PDK_ROOT, Python 3 with the klayout module (PYTHON_EXE) and `signoff`, the sign-off command installed on this machine. The Makefile installs numpy, scipy and pytest with pip.
 
 ```
-make response    # trims and runs the response at tt
+make response    # draws the layout, trims and runs the response at tt
 make test        # measurement tests (pytest)
 ```
 
@@ -69,15 +97,17 @@ make test        # measurement tests (pytest)
 
 ## Continuous integration
 
-.ci/run installs what it uses, runs the tests and then `make signoff`. A whole .ci/run on a fresh clone with an empty HOME took 19 s of wall time and 1.7 CPU-minutes on this machine (8 cores), with numpy, scipy and pytest already installed in the machine's Python.
+.ci/run installs what it uses, runs the tests and then `make signoff`. A whole .ci/run on a fresh clone with an empty HOME took CI_WALL of wall time on this machine (8 cores).
 
 ## Layout of the project
 
 | Folder | Content |
 |---|---|
 | spice/ | one hand-written subcircuit a file (leaf blocks nbq_gm, nbq_cmfb, nbq_clamp, nbq_bias, nbq_tune and the levels nbq_core, nbq_top) |
-| benches/ | ngspice decks and the Python benches that trim before they measure |
+| layout/ | the drawing scripts, one block a file, the device primitives in devices.py and the assembly in nbq_core.py |
+| benches/ | the Python benches, which write their ngspice decks, trim and measure |
 | nunatak/ | measurement code and the ngspice driver of the benches |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| scripts/ | the crossing run, the layout picture and the capacitance table |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | the design review and the notes on design failures |
+| doc/ | the design review, the crossings, the notes on design failures and the layout picture |

@@ -1,0 +1,21 @@
+# Wake-up common mode with mismatch
+
+The project row wake_cm_mismatch holds the settled output common mode to the specification's 10 mV over 20 fixed-seed mismatch samples at tt. It reads 11.3 mV in the worst sample, with 2 of 20 over the limit (signoff run of signoff/biquad.toml, extracted core, bias and tune). Every nominal corner meets the specification's row wake_cm, at 7.4 mV at worst.
+
+## Cause
+
+The CMFB steers a third of each load through a diode-loaded error pair, as planned for the stability of loop A. Its transconductance from the node's common mode to the current of the common-mode loads is about 0.15 uA/mV on node A and 0.05 uA/mV on node B, so 10 mV of error stands for an imbalance of about 4.8% of the tail current. The random mismatch of the load mirrors (tails against the vbn diode, fixed loads against the vbp diode, common-mode loads against the CMFB diode) gives a spread of about 4 mV (one sigma) on top of a nominal +2.2 mV.
+
+## Attempts
+
+Each was run on the schematic at tt with `signoff sim signoff/biquad.toml wakeup --corner tt --samples 20 --schematic`, against a baseline of 4.15 mV sigma and 13.2 mV worst.
+
+1. Error pair of four times the area (w = 20, l = 2). Sigma 4.07 mV, worst 12.7 mV. The error pair's own offset is not the main term.
+2. CMFB diodes and common-mode loads of four times the area (w = 8, l = 2). Sigma 3.07 mV, worst 11.3 mV. The larger load gates slow the ctl node, and the loops bench then reads 44.9 deg at ff_cold and 49.2 deg at tt, under the 55 deg of row cm_pm. Rejected.
+3. Fixed loads and the vbp diode of four times the area (w = 16, l = 4). Sigma 3.1 mV, worst 12.1 mV, and the slower vbp node let the wake-up common mode swing by up to 504 mV. Rejected.
+
+With attempts 1 and 2 together the worst sample was 9.85 mV, still with the phase margin of attempt 2.
+
+## Outlook
+
+The error falls with more loop gain at DC. The CMFB needs either a higher-gain error amplifier (an output stage instead of the diode, which puts a pole on ctl that must be compensated) or a larger steered share of the load. Both change the plan's common-mode loops and go to review first. The row stays in signoff/pending until then.
