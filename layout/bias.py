@@ -1,10 +1,10 @@
-import os
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import box, layer, mos, new_layout, place, ring, snap, via_stack  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from devices import box, centre_x, centre_y, gate_via, hline, mos, mos_width, place, ring, snap, stretch, stripe_via, tie_gate, via_stack, vline, write_block  # noqa: E402
 
 CELL = "nbq_bias"
 PORTS = ["iref", "code0", "code1", "code2", "code3", "code4", "pd", "vbn", "vbp", "vbc", "itune", "pdb", "vdd", "vss"]
@@ -48,56 +48,12 @@ SWITCHES = [
 CHANNEL = ["vbn", "vbp", "vbc", "vbd", "pd", "pdb"]
 
 
-def hline(cell, layer_name, x1, x2, y, width=TRACK):
-    box(cell, layer_name, snap(min(x1, x2)), snap(y - width / 2), snap(max(x1, x2)), snap(y + width / 2))
-
-
-def vline(cell, layer_name, x, y1, y2, width=LINE):
-    box(cell, layer_name, snap(x - width / 2), snap(min(y1, y2)), snap(x + width / 2), snap(max(y1, y2)))
-
-
-def centre_x(shape):
-    return (shape.left + shape.right) / 2
-
-
-def centre_y(shape):
-    return (shape.bottom + shape.top) / 2
-
-
-def stretch(cell, stripe, y):
-    """Extend a met1 stripe up or down to y."""
-    box(cell, "met1", stripe.left, min(stripe.bottom, y), stripe.right, max(stripe.top, y))
-
-
-def stripe_via(cell, stripe, length=1.0):
-    """met1 to met2 in the middle of a source or drain stripe."""
-    middle = centre_y(stripe)
-    half = min(length, stripe.height()) / 2
-    via_stack(cell, "met1", "met2", stripe.left, snap(middle - half), stripe.right, snap(middle + half))
-
-
-def gate_via(cell, gate, x):
-    """Run a gate pad sideways in met1 to x and via it up there."""
-    box(cell, "met1", min(gate.left, x - 0.16), gate.bottom, max(gate.right, x + 0.16), gate.top)
-    via_stack(cell, "met1", "met2", snap(x - 0.15), gate.bottom, snap(x + 0.15), gate.top)
-
-
 def strap_via(cell, gate, x):
     via_stack(cell, "met1", "met2", snap(x - 0.25), gate.bottom, snap(x + 0.25), gate.top)
 
 
-def tie_gate(cell, gate, stripe):
-    """Join a gate pad to a source or drain stripe beside it in met1."""
-    box(cell, "met1", stripe.left, min(stripe.bottom, gate.bottom), stripe.right, max(stripe.top, gate.top))
-    box(cell, "met1", min(stripe.left, gate.left), gate.bottom, max(stripe.right, gate.right), gate.top)
-
-
 def stripes_of(terms):
     return sorted(terms["source"] + terms["drain"], key=lambda s: s.left)
-
-
-def mos_width(length, fingers):
-    return snap(fingers * (length + 0.29) + 0.29)
 
 
 def draw(layout):
@@ -488,20 +444,7 @@ def draw(layout):
     return cell, {name: pins[name] for name in PORTS}
 
 
-def label(cell, ports):
-    for name, pin in ports.items():
-        text = db.DText(name, db.DTrans(pin.center().x, pin.center().y))
-        cell.shapes(layer(cell.layout(), "met2_label")).insert(text)
-
-
 if __name__ == "__main__":
-    layout = new_layout()
-    top, pins = draw(layout)
-    label(top, pins)
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
-    layout.write(os.path.join(root, "build", "gds", CELL + ".gds"))
-    bbox = top.dbbox()
-    print(f"{CELL}: {bbox.width():.3f} x {bbox.height():.3f} um, origin ({bbox.left:.3f}, {bbox.bottom:.3f})")
+    top, pins = write_block(draw, CELL)
     for name in PORTS:
         print(f"  {name:6s} {pins[name].left:8.3f} {pins[name].right:8.3f}")

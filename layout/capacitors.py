@@ -1,16 +1,16 @@
-import os
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import box, layer, new_layout, snap  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from devices import box, snap, write_block  # noqa: E402
 
 CELL = "nbq_capacitors"
 PORTS = ["ap", "an", "outp", "outn", "vss"]
 
 # SIZES
-CA_FLOATING = 25.175
+CA_FLOATING = 24.88
 CA_GROUNDED = 20.6
 CB_FLOATING = 26.48
 
@@ -209,13 +209,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = new_layout()
-    cell, ports = draw(layout)
-    for name, pad in ports.items():
-        cell.shapes(layer(layout, "met2_label")).insert(db.DText(name, pad.center().x, pad.center().y))
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
-    path = os.path.join(root, "build", "gds", CELL + ".gds")
-    layout.write(path)
-    box_um = cell.dbbox()
-    print(f"{CELL}: {box_um.width():.3f} x {box_um.height():.3f} um -> {path}")
+    top, pins = write_block(draw, CELL)

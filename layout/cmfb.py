@@ -1,10 +1,10 @@
-import os
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import box, mos, new_layout, place, ring  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from devices import box, mos, place, ring, write_block  # noqa: E402
 
 CELL = "nbq_cmfb"
 PORTS = ["outp", "outn", "vcm", "cmc", "vbc", "pdb", "vdd", "vss"]
@@ -500,19 +500,5 @@ def draw(layout):
     return cell, ports
 
 
-def main():
-    layout = new_layout()
-    cell, ports = draw(layout)
-    text_layer = layout.layer(69, 5)
-    for name, pin in ports.items():
-        cell.shapes(text_layer).insert(db.DText(name, pin.center().x, pin.center().y))
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    path = os.path.join(root, "build", "gds", CELL + ".gds")
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    layout.write(path)
-    extent = cell.dbbox()
-    print(f"{CELL}: {extent} um, written to {path}")
-
-
 if __name__ == "__main__":
-    main()
+    top, pins = write_block(draw, CELL)

@@ -1,3 +1,5 @@
+import os
+
 import klayout.db as db
 
 # GDS LAYERS
@@ -308,3 +310,66 @@ def place(parent, child, x, y, mirror_y=False):
     trans = db.DCplxTrans(1, 0, mirror_y, x, y)
     parent.insert(db.DCellInstArray(child.cell_index(), trans))
     return trans
+
+
+# WIRING
+def hline(cell, layer_name, x1, x2, y, width=0.4):
+    """Horizontal wire of a width centred on y."""
+    box(cell, layer_name, snap(min(x1, x2)), snap(y - width / 2), snap(max(x1, x2)), snap(y + width / 2))
+
+
+def vline(cell, layer_name, x, y1, y2, width=0.3):
+    """Vertical wire of a width centred on x."""
+    box(cell, layer_name, snap(x - width / 2), snap(min(y1, y2)), snap(x + width / 2), snap(max(y1, y2)))
+
+
+def centre_x(shape):
+    return (shape.left + shape.right) / 2
+
+
+def centre_y(shape):
+    return (shape.bottom + shape.top) / 2
+
+
+def stretch(cell, stripe, y):
+    """Extend a met1 stripe up or down to y."""
+    box(cell, "met1", stripe.left, min(stripe.bottom, y), stripe.right, max(stripe.top, y))
+
+
+def stripe_via(cell, stripe, length=1.0):
+    """met1 to met2 in the middle of a source or drain stripe."""
+    middle = centre_y(stripe)
+    half = min(length, stripe.height()) / 2
+    via_stack(cell, "met1", "met2", stripe.left, snap(middle - half), stripe.right, snap(middle + half))
+
+
+def gate_via(cell, gate, x):
+    """Run a gate pad sideways in met1 to x and via it up there."""
+    box(cell, "met1", min(gate.left, x - 0.16), gate.bottom, max(gate.right, x + 0.16), gate.top)
+    via_stack(cell, "met1", "met2", snap(x - 0.15), gate.bottom, snap(x + 0.15), gate.top)
+
+
+def tie_gate(cell, gate, stripe):
+    """Join a gate pad to a source or drain stripe beside it in met1."""
+    box(cell, "met1", stripe.left, min(stripe.bottom, gate.bottom), stripe.right, max(stripe.top, gate.top))
+    box(cell, "met1", min(stripe.left, gate.left), gate.bottom, max(stripe.right, gate.right), gate.top)
+
+
+def mos_width(length, fingers):
+    """Diffusion length of a MOS from mos() with this many fingers."""
+    return snap(fingers * snap(length + 0.29) + 0.29)
+
+
+# BLOCK FILES
+def write_block(draw, name):
+    """Draw one block alone with its ports labelled on met2 into build/gds/NAME.gds, for testing it alone."""
+    layout = new_layout()
+    top, ports = draw(layout)
+    for port, pin in ports.items():
+        top.shapes(layer(layout, "met2_label")).insert(db.DText(port, db.DTrans(pin.center().x, pin.center().y)))
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
+    layout.write(os.path.join(root, "build", "gds", name + ".gds"))
+    extent = top.dbbox()
+    print(f"{name}: {extent.width():.3f} x {extent.height():.3f} um, origin ({extent.left:.3f}, {extent.bottom:.3f})")
+    return top, ports

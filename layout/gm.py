@@ -1,10 +1,10 @@
-import os
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import box, layer, mos, new_layout, place, ring, snap, via_stack  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from devices import box, hline, mos, place, ring, snap, stretch, via_stack, vline, write_block  # noqa: E402
 
 CELL = "nbq_gm"
 PORTS = ["inp", "inn", "outp", "outn", "ctl", "vbp", "vbn", "vtune", "vdd", "vss"]
@@ -19,19 +19,6 @@ CLEAR = 0.6          # diffusion to ring and between islands
 # Side lines are listed outermost first. A line's track must lie above the tracks of the lines inside it.
 LEFT_LINES = ["vbp", "vdd", "outp", "inp"]
 RIGHT_LINES = ["ctl", "vtune", "outn", "inn"]
-
-
-def hline(cell, layer_name, x1, x2, y, width=TRACK):
-    box(cell, layer_name, snap(min(x1, x2)), snap(y - width / 2), snap(max(x1, x2)), snap(y + width / 2))
-
-
-def vline(cell, layer_name, x, y1, y2, width):
-    box(cell, layer_name, snap(x - width / 2), snap(min(y1, y2)), snap(x + width / 2), snap(max(y1, y2)))
-
-
-def stretch(cell, stripe, y):
-    """Extend a met1 stripe up or down to y."""
-    box(cell, "met1", stripe.left, min(stripe.bottom, y), stripe.right, max(stripe.top, y))
 
 
 def drop(cell, stripe, track_y):
@@ -261,18 +248,5 @@ def draw(layout):
     return cell, ports
 
 
-def label(cell, ports):
-    for name, pin in ports.items():
-        text = db.DText(name, db.DTrans(pin.center().x, pin.center().y))
-        cell.shapes(layer(cell.layout(), "met2_label")).insert(text)
-
-
 if __name__ == "__main__":
-    layout = new_layout()
-    top, pins = draw(layout)
-    label(top, pins)
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
-    layout.write(os.path.join(root, "build", "gds", CELL + ".gds"))
-    bbox = top.dbbox()
-    print(f"{CELL}: {bbox.width():.3f} x {bbox.height():.3f} um, origin ({bbox.left:.3f}, {bbox.bottom:.3f})")
+    top, pins = write_block(draw, CELL)

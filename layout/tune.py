@@ -1,10 +1,10 @@
-import os
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import box, layer, mos, new_layout, place, ring, snap, via_stack  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from devices import box, centre_x, centre_y, hline, layer, mos, mos_width, place, ring, snap, stretch, via_stack, vline, write_block  # noqa: E402
 
 CELL = "nbq_tune"
 PORTS = ["itune", "vcm", "vbn", "vtune", "pd", "vdd", "vss"]
@@ -25,27 +25,6 @@ RESISTOR_CLEAR = 1.0  # resistor poly to any diffusion or other poly
 RPM_WIDTH = 1.27      # rpm.1a, wider than the usual 0.2 um margin around a 0.35 um body
 
 
-def hline(cell, layer_name, x1, x2, y, width=TRACK):
-    box(cell, layer_name, snap(min(x1, x2)), snap(y - width / 2), snap(max(x1, x2)), snap(y + width / 2))
-
-
-def vline(cell, layer_name, x, y1, y2, width=LINE):
-    box(cell, layer_name, snap(x - width / 2), snap(min(y1, y2)), snap(x + width / 2), snap(max(y1, y2)))
-
-
-def centre_x(shape):
-    return (shape.left + shape.right) / 2
-
-
-def centre_y(shape):
-    return (shape.bottom + shape.top) / 2
-
-
-def stretch(cell, stripe, y):
-    """Extend a met1 stripe up or down to y."""
-    box(cell, "met1", stripe.left, min(stripe.bottom, y), stripe.right, max(stripe.top, y))
-
-
 def stripe_via(cell, stripe, y, length=0.4):
     """met1 to met2 on a stripe about y; returns the met2 pad."""
     return via_stack(cell, "met1", "met2", stripe.left, snap(y - length / 2), stripe.right, snap(y + length / 2))["met2"]
@@ -58,10 +37,6 @@ def gate_via(cell, gate, x):
 
 def moved(trans, terms):
     return {name: [trans * shape for shape in shapes] for name, shapes in terms.items()}
-
-
-def mos_width(length, fingers):
-    return snap(fingers * snap(length + 0.29) + 0.29)
 
 
 # OUTPUT RESISTOR
@@ -248,20 +223,7 @@ def draw(layout):
     return cell, ports
 
 
-def label(cell, ports):
-    for name, pin in ports.items():
-        text = db.DText(name, db.DTrans(pin.center().x, pin.center().y))
-        cell.shapes(layer(cell.layout(), "met2_label")).insert(text)
-
-
 if __name__ == "__main__":
-    layout = new_layout()
-    top, pins = draw(layout)
-    label(top, pins)
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
-    layout.write(os.path.join(root, "build", "gds", CELL + ".gds"))
-    bbox = top.dbbox()
-    print(f"{CELL}: {bbox.width():.3f} x {bbox.height():.3f} um, origin ({bbox.left:.3f}, {bbox.bottom:.3f})")
+    top, pins = write_block(draw, CELL)
     for name, pin in sorted(pins.items(), key=lambda item: item[1].left):
         print(f"  {name:6s} x {pin.left:.3f} .. {pin.right:.3f}")
