@@ -20,8 +20,8 @@ xclampb outp outn vcm pdb vbn vbc vdd vss nbq_clamp
 * Each floating capacitor is split into antiparallel halves, top plate first, as drawn, so that the
 * bottom-plate parasitic lands equally on both nodes. CA has 1 pF grounded a side besides, which gives
 * node A the common-mode capacitance of its loop.
-xcafa ap an sky130_fd_pr__cap_mim_m3_1 w=25.175 l=25.175
-xcafb an ap sky130_fd_pr__cap_mim_m3_1 w=25.175 l=25.175
+xcafa ap an sky130_fd_pr__cap_mim_m3_1 w=24.88 l=24.88
+xcafb an ap sky130_fd_pr__cap_mim_m3_1 w=24.88 l=24.88
 xcagp ap vss sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6
 xcagn an vss sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6
 xcba outp outn sky130_fd_pr__cap_mim_m3_1 w=26.48 l=26.48
