@@ -179,7 +179,7 @@ and tune (the same run as the README's table).
        or outputs are not the filter's
        (doc/failures/reference_source_false_operating_point.md).
      - Project corner ff_hot_low_supply, where every row runs. The response
-       bench trims to code 13 there and reads 0.996 MHz.
+       bench trims to code 13 there and reads 1.002 MHz.
    * - R9
      - After pd fell the clamps let go before the tails conducted. Node A and
        the outputs went to vdd for about 1 µs, and at ff_cold the output
@@ -188,9 +188,9 @@ and tune (the same run as the README's table).
      - The fixed loads follow the tails (vbp is fed by a tail copy on vbn),
        and each clamp lets go only when a copy of the tail current beats a
        reference from vbc (doc/failures/outputs_at_rail_on_wakeup.md).
-     - Rows wake_settle (2.52 µs at worst, ff_cold) and the project row
-       wake_excursion (58.0 mV at worst, ss_hot, held to 100 mV). The
-       wakeup bench prints the release time, 0.55 to 1.05 µs after pd falls.
+     - Rows wake_settle (2.61 µs at worst, ff_cold) and the project row
+       wake_excursion (56.5 mV at worst, ss_hot, held to 100 mV). The
+       wakeup bench prints the release time, 0.56 to 1.12 µs after pd falls.
    * - R10
      - At ss, 1.62 V, −20 °C with passives low the worst of 20 mismatch
        samples had 27.6 dB of supply rejection. The reference switch
@@ -199,13 +199,13 @@ and tune (the same run as the README's table).
      - The switch is 10 µm wide and stays in triode
        (doc/failures/reference_switch_saturated.md).
      - Project corner ss_cold_passives_low with the project row
-       psrr_crossing, 20 samples, 47.9 dB at worst.
+       psrr_crossing, 20 samples, 50.3 dB at worst.
    * - R11
      - signoff refused a wake-up error of 0.20 mV as a figure without its unit
        prefix, so wake_cm was not measured at one crossing.
      - Medium
      - The wakeup and pd benches list their small figures in as_printed.
-     - Row wake_cm reads 0.20 mV at ss_hot and is judged.
+     - Row wake_cm reads 0.22 mV at ss_hot and is judged.
    * - R12
      - This document claimed thermal noise of about 90 µVrms, while the
        noise bench read 227 µVrms at tt.
@@ -214,7 +214,7 @@ and tune (the same run as the README's table).
        of the output noise from the integrated noise of every device. At tt
        the tails give 59%, the loads 30%, the degeneration devices 6%, the
        input pairs 4%, the source resistors 0.3% and the sense resistors
-       0.1%, for 226 µVrms input-referred.
+       0.1%, for 225 µVrms input-referred.
      - Stretch row noise, printed only (265 µVrms at worst,
        ff_hot_low_supply, so it is missed at the hot corners).
    * - R13
@@ -251,8 +251,8 @@ and tune (the same run as the README's table).
      - Magic counts metal 4 over a MIM plate as more plate capacitance.
      - Medium
      - Metal 4 covers each plate only over its via3 strip. The extracted
-       MIM devices have their drawn W and L, so CA has 2.959 pF of MIM and
-       CB 2.805 pF, drawn and extracted alike. The wiring adds 0.121 pF and
+       MIM devices have their drawn W and L, so CA has 2.900 pF of MIM and
+       CB 2.805 pF, drawn and extracted alike. The wiring adds 0.119 pF and
        0.091 pF (scripts/capacitance.py on the extraction).
      - Row f3db in signoff/core.toml, and later model_f3db.
    * - R18
@@ -278,9 +278,11 @@ and tune (the same run as the README's table).
        schematic, over the 8% budget.
      - Medium
      - The sense resistors are 1200 µm long (about 1.3 MΩ a side), drawn as
-       32 segments of 37.5 µm.
+       32 segments of 37.5 µm. With the new loss the cell bench asks for
+       CA/CB = 0.885 and the extracted core read 0.54 dB of ripple at tt, so
+       the floating halves of CA went from 25.175 µm to 24.88 µm square.
      - Rows loss_a (7.66%) and loss_b (4.06%), cell bench on the extracted
-       core.
+       core, and ripple (0.505 dB at tt).
    * - R21
      - At ss_cold neither half of a standard transmission gate conducts at
        0.9 V, so the clamps did not hold. The common-mode loads led and the
@@ -300,7 +302,7 @@ and tune (the same run as the README's table).
        tails do. The settled output common mode moves from 0.3 mV at 1.62 V
        to 7.4 mV at 1.98 V (ff_hot, code 13), over the plan's 5 mV budget.
      - Medium
-     - Open. The specification's 10 mV holds at every corner (6.35 mV at
+     - Open. The specification's 10 mV holds at every corner (6.41 mV at
        worst, ff_hot). A lvt cascode on vbn put the copy in triode (24 mV at
        tt, schematic), and a replica cascode at vcm has no headroom at
        ss_cold and code 31, where vbp sits at 0.325 V. The weak common-mode

@@ -36,18 +36,18 @@ Every figure below comes from one `signoff run signoff/biquad.toml` in .ci/run o
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
-| f3db | 0.95 to 1.05 MHz | 0.980 to 1.017 MHz | ff_cold, ss_cold_passives_low | extracted |
-| ripple | 0.2 to 0.8 dB | 0.448 to 0.586 dB | ff_hot_low_supply, ss_cold | extracted |
-| response_tt | ≤ 0.5 dB | 0.249 dB | tt | extracted |
-| response | ≤ 1.0 dB | 0.357 dB | ff_cold | extracted |
-| psrr, 20 mismatch samples | ≥ 40 dB | 50.6 dB | tt | extracted |
-| psrr_crossing (project), 20 samples | ≥ 40 dB | 47.9 dB | ss_cold_passives_low | extracted |
-| psrr_1meg (stretch) | ≥ 50 dB | 51.0 dB | tt | extracted |
-| hd3 | ≤ −40 dBc | −52.8 dBc | ff_cold | extracted |
-| wake_settle | ≤ 5 µs | 2.52 µs | ff_cold | extracted |
-| wake_cm | ≤ 10 mV | 6.35 mV | ff_hot | extracted |
-| wake_excursion (project) | ≤ 100 mV | 58.0 mV | ss_hot | extracted |
-| wake_cm_mismatch (project), 20 samples | ≤ 10 mV | 11.3 mV, missed | tt | extracted |
+| f3db | 0.95 to 1.05 MHz | 0.985 to 1.011 MHz | ss_cold_passives_low, ff_hot | extracted |
+| ripple | 0.2 to 0.8 dB | 0.414 to 0.547 dB | ff_hot_low_supply, ss_cold | extracted |
+| response_tt | ≤ 0.5 dB | 0.107 dB | tt | extracted |
+| response | ≤ 1.0 dB | 0.251 dB | ss_cold_passives_low | extracted |
+| psrr, 20 mismatch samples | ≥ 40 dB | 53.1 dB | tt | extracted |
+| psrr_crossing (project), 20 samples | ≥ 40 dB | 50.3 dB | ss_cold_passives_low | extracted |
+| psrr_1meg (stretch) | ≥ 50 dB | 53.7 dB | tt | extracted |
+| hd3 | ≤ −40 dBc | −52.9 dBc | ff_cold | extracted |
+| wake_settle | ≤ 5 µs | 2.61 µs | ff_cold | extracted |
+| wake_cm | ≤ 10 mV | 6.41 mV | ff_hot | extracted |
+| wake_excursion (project) | ≤ 100 mV | 56.5 mV | ss_hot | extracted |
+| wake_cm_mismatch (project), 20 samples | ≤ 10 mV | 14.7 mV, missed | tt | extracted |
 | idd | ≤ 200 µA | 161 µA | tt | extracted |
 | ipd | ≤ 500 nA | 158 nA | ff_hot | extracted |
 | ipd_total (vdd and iref pins) | ≤ 500 nA | 159 nA | ff_hot | extracted |
@@ -57,11 +57,11 @@ Every figure below comes from one `signoff run signoff/biquad.toml` in .ci/run o
 | loss_b (project) | ≤ 5% of Gm | 4.06% | tt | extracted |
 | model_f3db | ≤ 3% | not measured, the model is not built | | |
 
-The same run of `signoff run signoff/core.toml` signs off the three drawn blocks with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netgen, and its row f3db at 0.980 MHz at worst (ff_cold) on the extracted netlists. Its verdict is SIGNOFF PASS. Its planted layout fault (a missing via on the degeneration gates) is caught by LVS.
+The same run of `signoff run signoff/core.toml` signs off the three drawn blocks with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netgen, and its row f3db at 0.986 MHz at worst (ff_cold) on the extracted netlists. Its verdict is SIGNOFF PASS. Its planted layout fault (a missing via on the degeneration gates) is caught by LVS.
 
-The response bench picks code 12 at tt, 12 at ss_cold, 26 at ss_hot, 4 at ff_cold, 13 at ff_hot, 13 at ff_hot_low_supply and 6 at ss_cold_passives_low. The stretch row noise is printed only and gates nothing. It reads 226 µVrms at tt, where the tails give 59% of the output noise and the loads 30%. The supply current is only held at tt. It reaches 259 µA at ss_hot with code 26.
+The response bench picks code 12 at tt, 12 at ss_cold, 25 at ss_hot, 4 at ff_cold, 13 at ff_hot, 13 at ff_hot_low_supply and 5 at ss_cold_passives_low. The stretch row noise is printed only and gates nothing. It reads 225 µVrms at tt, where the tails give 59% of the output noise and the loads 30%. The supply current is only held at tt. It reaches 252 µA at ss_hot with code 25.
 
-wake_cm_mismatch is missed in 2 of 20 samples and stands in signoff/pending with three recorded attempts (doc/failures/wake_cm_mismatch.md). The specification's own row wake_cm holds at every corner. The crossings of the specification's ranges were run once outside CI (`make crossings`, doc/crossings.md). The model and its planted fault are not built yet and are listed in signoff/pending.
+wake_cm_mismatch is missed in 1 of 20 samples and stands in signoff/pending with three recorded attempts (doc/failures/wake_cm_mismatch.md). The specification's own row wake_cm holds at every corner. The crossings of the specification's ranges were run once outside CI (`make crossings`, doc/crossings.md). The model and its planted fault are not built yet and are listed in signoff/pending.
 
 ## Layout
 
@@ -81,8 +81,8 @@ Magic extracts every MIM at its drawn width and length, because metal 4 covers e
 
 | Capacitor | Drawn MIM | Extracted MIM | Extracted wiring | Extracted sum |
 |---|---|---|---|---|
-| CA | 2.959 pF | 2.959 pF | 0.121 pF | 3.080 pF |
-| CB | 2.805 pF | 2.805 pF | 0.091 pF | 2.896 pF |
+| CA | 2.900 pF | 2.900 pF | 0.119 pF | 3.020 pF |
+| CB | 2.805 pF | 2.805 pF | 0.091 pF | 2.895 pF |
 
 ## Set-up
 

@@ -8,4 +8,4 @@ LVS compares only the total width of merged devices, and every device matched. T
 
 ## Fix
 
-Every mirror pair now shares one finger width and length, in the schematic (nf as drawn) and in the layout: tails, the vbn diode and its copies in 15 um fingers, fixed loads and the vbp diode in 4 um fingers, the CMFB tails and the vbc diode in 5 um fingers, the common-mode loads and the CMFB diodes in 2 um fingers. The extracted core now trims to code 13 at tt with a common-mode error of 2.2 mV (wakeup at tt, extracted). The bias and tune blocks, which hold the diodes, were drawn too, so that the diodes are extracted with the same fingers as the cells they feed.
+Every mirror pair now shares one finger width and length, in the schematic (nf as drawn) and in the layout: tails, the vbn diode and its copies in 15 um fingers, fixed loads and the vbp diode in 4 um fingers, the CMFB tails and the vbc diode in 5 um fingers, the common-mode loads and the CMFB diodes in 2 um fingers. The extracted core now trims to code 12 at tt with a common-mode error of 2.2 mV (signoff run of .ci/run). The bias and tune blocks, which hold the diodes, were drawn too, so that the diodes are extracted with the same fingers as the cells they feed.

@@ -8,4 +8,4 @@ The series switch that opens the iref path in power-down (xmsw in nbq_bias, gate
 
 ## Fix
 
-The switch is 10 um wide in two fingers and stays in triode at every corner. The same 20 samples at that crossing now read 57.8 dB at worst on the schematic. The crossing is kept as the project corner ss_cold_passives_low with the project row psrr_crossing (20 samples, at least 40 dB).
+The switch is 10 um wide in two fingers and stays in triode at every corner. The same 20 samples at that crossing then read 57.8 dB at worst on the schematic. The crossing is kept as the project corner ss_cold_passives_low with the project row psrr_crossing (20 samples, at least 40 dB), which reads 50.3 dB on the extracted netlists in the signoff run of .ci/run.
