@@ -142,8 +142,10 @@ The rows named with them are the ones that cover them in sign-off.
 - Differential supply rejection with mismatch at tt (row psrr, bench psrr,
   20 mismatch samples). This entry did not hold at every crossing, see R10.
 - Wake-up time of the filter and of the bias nodes (row wake_settle).
-- MIM and core area, about 4000 µm² of MIM inside the plan's core budget of
-  150 µm × 150 µm.
+- MIM area, about 4000 µm². The core budget of 150 µm × 150 µm that stood
+  here did not hold once the core was drawn. The drawn core is 423 µm ×
+  136 µm (0.057 mm²), within the plan's target of 0.06 mm²
+  (nbq_core.area_um2 in signoff/core.toml).
 - CPU time of CI, about 45 CPU-minutes in all. This is close to 10 minutes
   on 8 cores and 30 minutes on 2.
 
