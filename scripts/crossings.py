@@ -44,7 +44,7 @@ def simulate(bench, corner, extra):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = (result.stdout + result.stderr).strip().splitlines()
     figures = text[0].split(": ", 1)[1] if text and ": " in text[0] else "no output"
-    missed = [line for line in text if line.startswith("row ") and ", met " not in line]
+    missed = [line for line in text if line.startswith("row ") and not re.match(r"row \w+, met\b", line)]
     return " ".join(command), figures, missed
 
 
@@ -64,10 +64,12 @@ def main():
     crossing_rows = "\n".join(f"| {n} | {p} | {v} V | {t} C | {r} |" for n, p, v, t, r in CROSSINGS)
     DOC.write_text(f"""# Crossings of the specification's ranges
 
-This file is written by scripts/crossings.py (`make crossings`) and is not edited by hand. Each bench ran once, on the
-schematic, at each crossing of process, supply, temperature and passives that the specification's ranges allow and
-that the five sign-off corners leave out. psrr ran with its 20 mismatch samples. The rows are the sign-off rows of
-signoff/biquad.toml, and the last column copies what `signoff sim` said of each row that was not met at that crossing.
+This file is written by scripts/crossings.py (`make crossings`) and is not edited by hand. Each bench ran once, with
+the core, bias and tune extracted from their layouts, at each crossing of process, supply, temperature and passives
+that the specification's ranges allow and that the five sign-off corners leave out. psrr ran with its 20 mismatch
+samples. The last column copies what `signoff sim` said of each row of signoff/biquad.toml that was not met there.
+`signoff sim` prints every row at every crossing, so rows that the specification holds at one corner only (idd at tt,
+the node losses at tt) are printed there too, for information.
 
 | Crossing | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
