@@ -8,8 +8,8 @@ from scipy.optimize import brentq
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from nunatak import measure
-from nunatak.bench import LEVELS_ABOVE, REFERENCE, main, write_deck
-from nunatak.spice import Session, SimulationError, signoff_files
+from nunatak.bench import REFERENCE, core_subcircuit, main, write_deck
+from nunatak.spice import Session, SimulationError
 
 CODE = 11
 TARGET_Q = 0.8637
@@ -43,14 +43,8 @@ xcore inp inn outp outn vcm vbn vbp vbc vtune pdb ctla ctla ctlb ctlb vdd 0 ap a
 
 def open_core():
     """The simulated nbq_core, extracted or schematic, with its nets ap and an added to its ports."""
-    _, netlist, _ = signoff_files()
-    for source in [netlist, *LEVELS_ABOVE]:
-        found = re.search(r"^\.subckt\s+nbq_core\b.*?^\.ends\b.*?$", source.read_text(), re.M | re.S | re.I)
-        if found:
-            break
-    else:
-        raise SimulationError("no nbq_core subcircuit in the netlist or the levels above")
-    lines = found[0].splitlines()
+    text, _ = core_subcircuit()
+    lines = text.splitlines()
     header = 1
     while lines[header].startswith("+"):
         header += 1

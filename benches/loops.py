@@ -56,7 +56,7 @@ def run():
                 figures[f"pm_{loop}_code{code}_deg"] = margin
                 figures[f"ugf_{loop}_code{code}_mhz"] = crossing / 1e6
                 figures[f"gain_{loop}_code{code}_db"] = float(20 * np.log10(abs(gain[0])))
-    worst_label, worst_margin = measure.worst({name: value for name, value in figures.items()
+    _, worst_margin = measure.worst({name: value for name, value in figures.items()
                                                if name.startswith("pm_")}, "min")
     return {"pm_deg": worst_margin} | figures
 

@@ -7,8 +7,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from nunatak import measure
-from nunatak.bench import ac_response, fixture, main, trim, write_deck
-from nunatak.spice import Session, SimulationError, signoff_files
+from nunatak.bench import ac_response, core_subcircuit, fixture, main, trim, write_deck
+from nunatak.spice import Session, SimulationError
 
 START = 10e3
 STOP = 1e6
@@ -29,12 +29,11 @@ PREFIX = re.compile(r"^onoise_total(_r\.|\.|_)")
 
 def extracted_groups():
     """Part of each device of a flat extracted core, told by the nets it joins, since extraction renumbers it."""
-    _, netlist, _ = signoff_files()
-    found = re.search(r"^\.subckt\s+nbq_core\b.*?^\.ends", netlist.read_text(), re.M | re.S | re.I)
-    if not found or re.search(r"^x\S*\s.*\bnbq_gm\b", found[0], re.M | re.I):
+    text, flat = core_subcircuit()
+    if not flat:
         return {}
     groups = {}
-    for line in found[0].lower().splitlines():
+    for line in text.lower().splitlines():
         fields = line.split()
         if not fields or not fields[0].startswith("x"):
             continue

@@ -69,8 +69,6 @@ def drops_of(ports, mapping, trans, tracks, reach):
             raise ValueError(f"no channel track for net {net}")
         y_low = min(targets) - 0.4 if reach == "down" else pin.bottom
         y_high = pin.top if reach == "down" else max(targets) + 0.4
-        if reach == "up":
-            y_low = pin.bottom
         runs.append((net, pin.left, pin.right, y_low, y_high, targets))
     return runs
 

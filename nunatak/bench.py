@@ -71,11 +71,20 @@ cloadn outn 0 1p
 """
 
 
-def core_node(path):
-    """ngspice name of a net inside the core, which is flat when it comes from the layout's extraction."""
+def core_subcircuit():
+    """Text of the simulated nbq_core, and whether it is flat, as it is when it comes from the layout's extraction."""
     _, netlist, _ = signoff_files()
-    hierarchical = re.search(r"^\.subckt\s+nbq_clamp\b", netlist.read_text(), re.M | re.I)
-    return "xdut.xcore." + (path if hierarchical else path.replace(".", "_"))
+    text = netlist.read_text()
+    found = re.search(r"^\.subckt\s+nbq_core\b.*?^\.ends\b.*?$", text, re.M | re.S | re.I)
+    if not found:
+        raise SimulationError("the netlist that signoff hands over has no nbq_core subcircuit")
+    return found[0], not re.search(r"^\.subckt\s+nbq_clamp\b", text, re.M | re.I)
+
+
+def core_node(path):
+    """ngspice name of a net inside the core."""
+    _, flat = core_subcircuit()
+    return "xdut.xcore." + (path.replace(".", "_") if flat else path)
 
 
 def write_deck(name, body):
