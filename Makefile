@@ -1,11 +1,12 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-BENCHES := response psrr hd3 wakeup pd loops noise cell
+BENCHES := response psrr hd3 wakeup pd loops noise model
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LAYOUT := $(wildcard layout/*.py)
 
-.PHONY: all deps layout picture response test signoff corners crossings lock clean
+.PHONY: all deps layout picture response test signoff corners crossings lock clean \
+	records record-response record-wakeup record-code-map record-distortion record-rejection record-noise
 
 all: test signoff
 
@@ -13,7 +14,7 @@ deps: build/deps.stamp
 
 build/deps.stamp:
 	mkdir -p build
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
 	touch $@
 
 # LAYOUT
@@ -56,6 +57,28 @@ corners: deps layout
 # Each bench once at the crossings of the specification's ranges, written to doc/crossings.md
 crossings: deps layout
 	$(PYTHON) scripts/crossings.py
+
+# RECORDS
+# Runs too long for CI, on the extracted blocks, each writing its CSV and PNG under doc/records/
+records: record-response record-wakeup record-code-map record-distortion record-rejection record-noise
+
+record-response: deps layout
+	$(PYTHON) scripts/record_response.py
+
+record-wakeup: deps layout
+	$(PYTHON) scripts/record_wakeup.py
+
+record-code-map: deps layout
+	$(PYTHON) scripts/record_code_map.py
+
+record-distortion: deps layout
+	$(PYTHON) scripts/record_distortion.py
+
+record-rejection: deps layout
+	$(PYTHON) scripts/record_rejection.py
+
+record-noise: deps layout
+	$(PYTHON) scripts/record_noise.py
 
 clean:
 	rm -rf build spec

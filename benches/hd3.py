@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -8,13 +9,15 @@ from nunatak.bench import fixture, main, trim, write_deck
 from nunatak.spice import Session
 
 FREQUENCY = 200e3
-AMPLITUDE = 0.075
+AMPLITUDE = 0.15           # peak differential, the specification's
 PERIODS = 12
 MEASURED_PERIODS = 6
 
 
 def run():
-    signal = f"dc {{vcm}} sin({{vcm}} SIGN{AMPLITUDE} {FREQUENCY:g})"
+    # A record of HD3 against amplitude sets another with --at amplitude=...; sign-off keeps the specification's.
+    amplitude = float(os.environ.get("SIGNOFF_AMPLITUDE", AMPLITUDE))
+    signal = f"dc {{vcm}} sin({{vcm}} SIGN{amplitude / 2:g} {FREQUENCY:g})"
     deck, folder = write_deck("hd3", fixture(signal=signal))
     period = 1 / FREQUENCY
     with Session(deck, folder) as session:

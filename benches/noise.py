@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from nunatak import measure
-from nunatak.bench import ac_response, core_subcircuit, fixture, main, trim, write_deck
+from nunatak.bench import ac_response, core_subcircuit, fixture, latest, main, noise_spectrum, trim, write_deck
 from nunatak.spice import Session, SimulationError
 
 START = 10e3
@@ -60,7 +60,7 @@ def by_device(session, folder, total):
     plots = re.findall(r"^\s*(?:Current\s+)?(\w+)\s+.*Integrated Noise", session.command("setplot"), re.M)
     if not plots:
         raise SimulationError("the noise analysis left no integrated noise plot")
-    listing = session.command(f"setplot {plots[-1]}", "display")
+    listing = session.command(f"setplot {latest(plots)}", "display")
     names = [line.split(":")[0].strip() for line in listing.splitlines() if PREFIX.match(line.strip())]
     names = [name for name in names if not SUFFIX.search(name)]
     # Print a few at a time, because ngspice cuts a long command line.
@@ -91,16 +91,11 @@ def run():
     with Session(deck, folder) as session:
         code, _ = trim(session, folder)
         freq, h = ac_response(session, folder, "gain", start=START, stop=STOP, points=20)
-        session.command(f"noise v(outp,outn) vinp dec 20 {START:g} {STOP:g} 1")
-        plots = re.findall(r"^\s*(?:Current\s+)?(\w+)\s+.*Noise Spectral Density", session.command("setplot"), re.M)
-        if not plots:
-            raise SimulationError("the noise analysis left no spectral density plot")
-        session.command(f"setplot {plots[-1]}", "wrdata noise.txt onoise_spectrum")
-        noise_freq, (output,) = measure.read_table(folder / "noise.txt", 1)
-        shares = by_device(session, folder, float(np.sqrt(np.trapezoid(np.abs(output) ** 2, noise_freq))))
+        noise_freq, output = noise_spectrum(session, folder, "v(outp,outn)", "vinp", f"dec 20 {START:g} {STOP:g} 1")
+        shares = by_device(session, folder, float(np.sqrt(np.trapezoid(output ** 2, noise_freq))))
     if len(noise_freq) != len(freq) or not np.allclose(noise_freq, freq, rtol=1e-6):
         raise measure.MeasurementError("the noise and gain sweeps lie on different grids")
-    density = np.abs(output) / np.abs(h)
+    density = output / np.abs(h)
     return {"vn_uv": float(np.sqrt(np.trapezoid(density ** 2, freq))) * 1e6, "code": code} | shares
 
 

@@ -40,8 +40,8 @@ parameters show. No limit of the specification was changed to close one.
        the corners.
      - Rows ripple and response (bench response, trim then AC) at every
        corner, and row response_tt at tt. Rows loss_a and loss_b (bench
-       cell) hold the node loss at tt, and the same bench prints the CA/CB
-       ratio that the loss asks for.
+       model) hold the node loss at tt, and the same bench prints each
+       node's loss and capacitance.
    * - R2
      - A degeneration factor N = 8 at 25 µS asks for 450 µS of gm per input
        device. At 10 µA that is gm/ID = 45 V⁻¹, well above the subthreshold
@@ -283,8 +283,9 @@ and tune (the same run as the README's table).
        32 segments of 37.5 µm. With the new loss the cell bench asks for
        CA/CB = 0.885 and the extracted core read 0.54 dB of ripple at tt, so
        the floating halves of CA went from 25.175 µm to 24.88 µm square.
-     - Rows loss_a (7.66%) and loss_b (4.06%), cell bench on the extracted
-       core, and ripple (0.505 dB at tt).
+     - Rows loss_a (7.43%) and loss_b (4.02%) on the model bench, with the
+       extracted core held where the trimmed filter puts it, and ripple
+       (0.505 dB at tt).
    * - R21
      - At ss_cold neither half of a standard transmission gate conducts at
        0.9 V, so the clamps did not hold. The common-mode loads led and the

@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from nunatak import measure
 from nunatak.spice import Session, SimulationError, signoff_files
 
@@ -87,8 +89,9 @@ def core_node(path):
     return "xdut.xcore." + (path.replace(".", "_") if flat else path)
 
 
-def write_deck(name, body):
-    header, netlist, folder = signoff_files()
+def write_deck(name, body, netlist=None):
+    header, simulated, folder = signoff_files()
+    netlist = netlist or simulated
     deck = folder / f"{name}.sp"
     includes = "\n".join(f".include {path}" for path in [header, netlist, *LEVELS_ABOVE])
     deck.write_text(f"* {name}\n{includes}\n{body}\n.end\n")
@@ -107,17 +110,39 @@ def set_code(session, code):
     session.command(f"alterparam code={code}", "reset")
 
 
+def latest(plots):
+    """The newest of the plots that setplot lists, which is not always first or last in its listing."""
+    return max(plots, key=lambda name: int(re.search(r"\d*$", name)[0] or 0))
+
+
+def noise_spectrum(session, folder, output, source, sweep, name="noise"):
+    """Output noise density in V/sqrt(Hz) of one .noise analysis."""
+    session.command(f"noise {output} {source} {sweep}")
+    plots = re.findall(r"^\s*(?:Current\s+)?(\w+)\s+.*Noise Spectral Density", session.command("setplot"), re.M)
+    if not plots:
+        raise SimulationError("the noise analysis left no spectral density plot")
+    session.command(f"setplot {latest(plots)}", f"wrdata {name}.txt onoise_spectrum")
+    freq, (density,) = measure.read_table(folder / f"{name}.txt", 1)
+    return freq, np.abs(density)
+
+
 # OPERATING POINT
 
-def node_voltages(session, *nodes):
-    output = session.command("op", "print " + " ".join(f"v({node})" for node in nodes))
-    voltages = {}
-    for node in nodes:
-        found = re.search(rf"^v\({re.escape(node)}\)\s*=\s*(\S+)", output, re.M | re.I)
+def operating_point(session, *vectors):
+    """Values of vectors such as v(node) or i(source) at the operating point."""
+    output = session.command("op", "print " + " ".join(vectors))
+    values = {}
+    for vector in vectors:
+        found = re.search(rf"^{re.escape(vector)}\s*=\s*(\S+)", output, re.M | re.I)
         if not found:
-            raise SimulationError(f"the operating point gave no v({node})")
-        voltages[node] = float(found[1])
-    return voltages
+            raise SimulationError(f"the operating point gave no {vector}")
+        values[vector] = float(found[1])
+    return values
+
+
+def node_voltages(session, *nodes):
+    values = operating_point(session, *(f"v({node})" for node in nodes))
+    return {node: values[f"v({node})"] for node in nodes}
 
 
 def check_operating_point(session, powered=True):

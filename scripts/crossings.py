@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "build" / "crossings.toml"
 OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.md"
-BENCHES = ["response", "psrr", "hd3", "wakeup", "loops", "pd", "noise", "cell"]
+BENCHES = ["response", "psrr", "hd3", "wakeup", "loops", "pd", "noise", "model"]
 
 # CROSSINGS
 # name, process, vdd, temperature, passives
