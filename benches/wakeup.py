@@ -19,9 +19,11 @@ WINDOW = 5e-6
 def run():
     target = float(os.environ["SIGNOFF_VCM"])
     pd = f"dc 0 pwl(0 {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + 1e-9:g} 0)"
-    deck, folder = write_deck("wakeup", fixture(signal=f"dc {{vcm+SIGN{INPUT / 2:g}}}", pd=pd))
+    # The trim runs with no input, as a user's would, and the 100 mV step is applied once the code is set.
+    deck, folder = write_deck("wakeup", ".param held=0\n" + fixture(signal=f"dc {{vcm+SIGN{INPUT / 2:g}*held}}", pd=pd))
     with Session(deck, folder) as session:
         code, _ = trim(session, folder)
+        session.command("alterparam held=1", f"alterparam code={code}", "reset")
         session.command("tran 2n {:g} 0 5n".format(STOP),
                         "let differential = v(outp)-v(outn)", "let common = (v(outp)+v(outn))/2",
                         "let supply = -i(vsup)", f"let clamp = v({core_node('xclampa.on')})",

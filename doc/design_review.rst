@@ -7,7 +7,9 @@ parasitics counted. Nothing was simulated for that review. Cases R1 to R6 come
 from the first reading and R7 from a second reading of the plan. The first cut
 was then reviewed by running it (R8 to R17), the drawing of the core raised
 R18 to R20, and the changes to the bias and the clamp release were reviewed
-once more by a reviewer who had no part in them (R21 to R23).
+once more by a reviewer who had no part in them (R21 to R23). The model and
+the datasheet of the third release were reviewed by another such reviewer
+(R24 to R28).
 
 Cases
 -----
@@ -328,3 +330,71 @@ triode at ss_cold (17 mV across it), the power-down current at ff_hot is
 158 nA on vdd and 1 nA on iref against 500 nA (5% over the plan's 150 nA
 target), the CMFB output keeps its headroom at ss_cold and code 31, and the
 trim leaves ss_hot and ff_cold at least two codes from the ends.
+
+Review of the model and the datasheet
+-------------------------------------
+
+Cases R24 to R28 come from one reviewer who had no part in the model, the
+records or the datasheet, and who read the specification, the plan, the model,
+its bench, its tests, the records and a draft of the datasheet. The reviewer
+planted slips in a copy of nunatak/model.py and ran the hd3 bench at tt and
+ff_hot at more amplitudes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - The model's HD3, IM3 and noise had no test with a known answer. A
+       flipped sign of Gm4's distortion term (tt HD3 from −64.0 to −57.4 dBc),
+       p³/2 in place of p³/4, the smaller IM3 product in place of the larger
+       and a doubled or swapped noise term all left the tests passing.
+     - High
+     - HD3 and IM3 are compared with the same weakly nonlinear biquad
+       integrated in time (scipy) and read by FFT, the two-tone case in both
+       tone orders with products 6 dB apart. Node noise currents are checked
+       against their known input-referred values, i_A/Gm1 and
+       i_B |s CA + Gm2 + gA|/(Gm1 Gm3). Each of the planted slips now fails
+       a test.
+     - tests/test_model.py.
+   * - R25
+     - The corner tables of the draft came from a signoff run of an earlier
+       model bench, whose records the committed model refuses, and the
+       model table gave 5 kHz and 10 MHz for records that run from 1 kHz to
+       100 MHz.
+     - Medium
+     - The tables are written by scripts/corner_table.py from a signoff
+       run of the committed code, and the ranges are corrected.
+     - The README names the run.
+   * - R26
+     - The trim section gave a step of 1/(10 + code), 10% at code 0, where
+       the code map reads 6.06% at code 0 and 1.40% at code 31, and five or
+       six measurements for a bisection that takes seven.
+     - Medium
+     - The section takes its steps and ranges from the code map record.
+     - doc/records/code_map_summary.csv.
+   * - R27
+     - The README claimed the model's HD3 within 0.7 dB where HD3 is over
+       −75 dBc, but ss_hot reads −72.0 against −70.3 dBc and ff_hot −92.1
+       against −78.1 dBc, and the distortion record ran tt and ff_cold only.
+     - Medium
+     - The record runs all five corners at 25, 50, 100, 150 and 300 mV.
+       The model is within 1 dB at 21 of 25 points, and the datasheet says
+       that its HD3 is not to be trusted in the notch of the cells' third-order
+       term, where the misses lie.
+     - doc/records/distortion_summary.csv.
+   * - R28
+     - At ff_hot the wake-up bench trimmed with its 100 mV input applied and
+       picked code 12 where the response bench picks 13, so the corner table
+       mixed codes and row wake_cm was read at another code.
+     - Low
+     - The wake-up bench trims with no input and applies the 100 mV once the
+       code is set. Every bench now picks code 13 at ff_hot, where wake_cm
+       reads 6.35 mV.
+     - Row wake_cm, and the corner tables.
+

@@ -67,13 +67,17 @@ def write_record(folder, name, **columns):
                header=",".join(_header(name)), comments="", fmt="%.10g")
 
 
-def read_record(folder, name):
-    """Columns of one block record; a missing, short or garbled file raises RecordError naming it."""
+def _lines(folder, name):
     path = Path(folder) / f"{name}.csv"
     try:
-        lines = path.read_text().splitlines()
+        return path, path.read_text().splitlines()
     except OSError as error:
         raise RecordError(f"block record {path} cannot be read: {error.strerror or error}") from None
+
+
+def read_record(folder, name):
+    """Columns of one block record; a missing, short or garbled file raises RecordError naming it."""
+    path, lines = _lines(folder, name)
     expected = _header(name)
     if not lines or lines[0].strip().split(",") != expected:
         raise RecordError(f"block record {path}: header {lines[0] if lines else '(empty)'!r}, expected {','.join(expected)}")
@@ -114,11 +118,8 @@ def write_capacitance(folder, node_a, node_b):
 
 
 def read_capacitance(folder):
-    path = Path(folder) / "capacitance.csv"
-    try:
-        rows = list(csv.reader(path.read_text().splitlines()))
-    except OSError as error:
-        raise RecordError(f"block record {path} cannot be read: {error.strerror or error}") from None
+    path, lines = _lines(folder, "capacitance")
+    rows = list(csv.reader(lines))
     if not rows or rows[0] != ["part", "node_a", "node_b"]:
         raise RecordError(f"block record {path}: header {rows[0] if rows else '(empty)'}, expected part,node_a,node_b")
     parts = {}
@@ -142,11 +143,8 @@ def write_conditions(folder, **values):
 
 
 def read_conditions(folder):
-    path = Path(folder) / "conditions.csv"
-    try:
-        rows = list(csv.reader(path.read_text().splitlines()))
-    except OSError as error:
-        raise RecordError(f"block record {path} cannot be read: {error.strerror or error}") from None
+    path, lines = _lines(folder, "conditions")
+    rows = list(csv.reader(lines))
     try:
         values = {name: float(value) for name, value in rows[1:]}
     except ValueError:

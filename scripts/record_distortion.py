@@ -14,7 +14,7 @@ from nunatak import model  # noqa: E402
 RECORD = "distortion"
 SCRIPT = "scripts/record_distortion.py"
 TARGET = "record-distortion"
-CORNERS = ["tt", "ff_cold"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 FIGURES = {"model": ("f3db_mhz", "f3db_transistors_mhz", "idd_ua", "code", "hd3_dbc", "im3_dbc"),
            "hd3": ("hd3_dbc", "code")}
 HD3_AMPLITUDES = np.geomspace(10e-3, 400e-3, 49)

@@ -208,3 +208,62 @@ def test_noise_outside_its_record_fails(tmp_path):
     write_records(tmp_path, lossy_biquad())
     with pytest.raises(model.RecordError, match="noise record covers"):
         model.from_records(tmp_path).noise_density(np.array([100.0, 1e3]))
+
+
+# KNOWN ANSWERS FOR DISTORTION AND NOISE
+
+def settled_output(biquad, cubic, tones, amplitude, periods, base):
+    """vB of the weakly nonlinear biquad integrated in time, each cell's current Gm (v + cubic v^3)."""
+    from scipy.integrate import solve_ivp
+
+    def cell(transconductor, voltage):
+        return transconductor.gm * (voltage + cubic * voltage ** 3)
+
+    def slope(time, state):
+        node_a, node_b = state
+        vin = amplitude * sum(np.cos(2 * np.pi * tone * time) for tone in tones)
+        current_a = (cell(biquad.gm1, vin) - cell(biquad.gm2, node_a) - cell(biquad.gm4, node_b)
+                     - biquad.loss_a * node_a)
+        current_b = cell(biquad.gm3, node_a) - biquad.loss_b * node_b
+        return [current_a / biquad.ca, current_b / biquad.cb]
+
+    settle = 20 / base
+    samples = 4096
+    time = settle + np.arange(samples) * periods / base / samples
+    solution = solve_ivp(slope, (0, time[-1]), [0.0, 0.0], t_eval=time, method="LSODA", rtol=1e-10, atol=1e-14)
+    assert solution.success
+    spectrum = np.fft.rfft(solution.y[1]) / samples * 2
+    return lambda frequency: abs(spectrum[int(round(frequency * periods / base))])
+
+
+def test_hd3_matches_the_nonlinear_biquad_in_time():
+    biquad = dataclasses.replace(lossy_biquad(), transfer=model.Transfer.cubic_law(18e-6, -0.5))
+    output = settled_output(biquad, -0.5, [200e3], 0.15, 4, 200e3)
+    expected = 20 * np.log10(output(600e3) / output(200e3))
+    assert biquad.hd3(0.15, 200e3) == pytest.approx(expected, abs=0.2)
+
+
+@pytest.mark.parametrize("tones", [(200e3, 250e3), (250e3, 200e3)])
+def test_im3_takes_the_larger_product_in_either_order(tones):
+    biquad = dataclasses.replace(lossy_biquad(), transfer=model.Transfer.cubic_law(18e-6, -0.5))
+    output = settled_output(biquad, -0.5, tones, 0.05, 4, 50e3)
+    low, high = sorted(tones)
+    products = [20 * np.log10(output(2 * low - high) / output(low)), 20 * np.log10(output(2 * high - low) / output(high))]
+    assert abs(products[0] - products[1]) > 1
+    assert biquad.im3(0.05, tones) == pytest.approx(max(products), abs=0.2)
+
+
+def test_noise_of_node_a_refers_to_the_input_through_gm1():
+    freq = np.logspace(4, 6, 9)
+    biquad = dataclasses.replace(lossy_biquad(), noise_frequency=np.array([1e3, 1e7]), noise_a=np.full(2, 2e-12),
+                                 noise_b=np.full(2, 1e-30))
+    assert biquad.noise_density(freq) == pytest.approx(2e-12 / 18e-6, rel=1e-6)
+
+
+def test_noise_of_node_b_refers_to_the_input_through_node_a():
+    freq = np.logspace(4, 6, 9)
+    biquad = dataclasses.replace(lossy_biquad(), noise_frequency=np.array([1e3, 1e7]), noise_a=np.full(2, 1e-30),
+                                 noise_b=np.full(2, 2e-12))
+    # vB = Z_BB iB and H = Gm1 Gm3 / det, so iB refers to the input as iB |s CA + Gm2 + gA| / (Gm1 Gm3)
+    node_a = np.abs(2j * np.pi * freq * 3.2e-12 + 19e-6 + 1.4e-6)
+    assert biquad.noise_density(freq) == pytest.approx(2e-12 * node_a / (18e-6 * 21e-6), rel=1e-6)

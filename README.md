@@ -45,7 +45,7 @@ Every figure below comes from one `signoff run signoff/biquad.toml` in .ci/run o
 | psrr_1meg (stretch) | ≥ 50 dB | 53.7 dB | tt | extracted |
 | hd3 | ≤ −40 dBc | −52.9 dBc | ff_cold | extracted |
 | wake_settle | ≤ 5 µs | 2.61 µs | ff_cold | extracted |
-| wake_cm | ≤ 10 mV | 6.41 mV | ff_hot | extracted |
+| wake_cm | ≤ 10 mV | 6.35 mV | ff_hot | extracted |
 | wake_excursion (project) | ≤ 100 mV | 56.5 mV | ss_hot | extracted |
 | wake_cm_mismatch (project), 20 samples | ≤ 10 mV | 14.7 mV, missed | tt | extracted |
 | idd | ≤ 200 µA | 161 µA | tt | extracted |
@@ -53,15 +53,33 @@ Every figure below comes from one `signoff run signoff/biquad.toml` in .ci/run o
 | ipd_total (vdd and iref pins) | ≤ 500 nA | 159 nA | ff_hot | extracted |
 | cm_pm, codes 0 and 31 | ≥ 55° | 67.8° | ff_cold | extracted |
 | noise (stretch) | ≤ 250 µVrms | 265 µVrms, missed | ff_hot_low_supply | extracted |
-| loss_a (project) | ≤ 8% of Gm | 7.66% | tt | extracted |
-| loss_b (project) | ≤ 5% of Gm | 4.06% | tt | extracted |
-| model_f3db | ≤ 3% | not measured, the model is not built | | |
+| loss_a (project) | ≤ 8% of Gm | 7.43% | tt | extracted |
+| loss_b (project) | ≤ 5% of Gm | 4.02% | tt | extracted |
+| model_f3db | ≤ 3% | 0.35% | ff_hot_low_supply | model against extracted |
+| model_ripple (project) | 0.2 to 0.8 dB | 0.412 to 0.546 dB | ff_hot_low_supply, ss_cold | model |
 
 The same run of `signoff run signoff/core.toml` signs off the three drawn blocks with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netgen, and its row f3db at 0.986 MHz at worst (ff_cold) on the extracted netlists. Its verdict is SIGNOFF PASS. Its planted layout fault (a missing via on the degeneration gates) is caught by LVS.
 
 The response bench picks code 12 at tt, 12 at ss_cold, 25 at ss_hot, 4 at ff_cold, 13 at ff_hot, 13 at ff_hot_low_supply and 5 at ss_cold_passives_low. The stretch row noise is printed only and gates nothing. It reads 225 µVrms at tt, where the tails give 59% of the output noise and the loads 30%. The supply current is only held at tt. It reaches 252 µA at ss_hot with code 25.
 
-wake_cm_mismatch is missed in 1 of 20 samples and stands in signoff/pending with three recorded attempts (doc/failures/wake_cm_mismatch.md). The specification's own row wake_cm holds at every corner. The crossings of the specification's ranges were run once outside CI on the extracted blocks (`make crossings`, doc/crossings.md). Every row of the specification is met there, hd3 at ff_cold with code 0 included (−48.2 dBc), except the stretch row noise at the hot corners. The project rows that miss there are wake_cm_mismatch (up to 22.1 mV) and the node losses and supply current, which are held at tt only. The model and its planted fault are not built yet and are listed in signoff/pending.
+wake_cm_mismatch is missed in 1 of 20 samples and stands in signoff/pending with three recorded attempts (doc/failures/wake_cm_mismatch.md). The specification's own row wake_cm holds at every corner. The crossings of the specification's ranges were run once outside CI on the extracted blocks (`make crossings`, doc/crossings.md). Every row of the specification is met there, hd3 at ff_cold with code 0 included (−48.2 dBc), except the stretch row noise at the hot corners. The project rows that miss there are wake_cm_mismatch (up to 22.1 mV) and the node losses and supply current, which are held at tt only. Those crossings ran before the model bench took the place of the cell bench, so their node losses come from the cell bench at code 11.
+
+## Model
+
+nunatak/model.py predicts the filter from the loss-aware biquad, with the zero and pole of each transconductor, the node losses, the node capacitances, the cells' third-order term, the supply currents of the mismatched cells and the noise currents of the node pairs. One command bench, benches/model.py, takes every parameter at the same corner and code. It trims the filter, holds both node pairs of the same instance where the filter puts them and measures each block there, reads the MIMs and wiring from the extracted netlist and the devices' capacitance from the core with its capacitors taken out, and writes the block records into its run folder. Then it runs the model and prints its cutoff, ripple, HD3 and noise beside the transistors'. Row model_f3db holds the distance of the two cutoffs to 3% at every corner, and the project row model_ripple holds the model's ripple to the specification's. In the run above the model's cutoff lies 0.30% to 0.35% above the transistors' at every corner and its noise within 0.05%. Outside CI its HD3 came within 1 dB of the transistors at 21 of 25 points, the misses lying in the notch of the cells' third-order term, and its supply rejection within 0.05 dB in each of 20 mismatch samples.
+
+The second planted circuit fault draws each segment of the CMFB sense resistors a tenth of its length. The node losses triple, the model's ripple falls under 0.05 dB at every corner and row model_ripple fails.
+
+The records that are too long for CI run the model and the benches outside it, each a make target that writes a CSV and a PNG under doc/records/ (`make records` runs all of them in about 25 minutes on three cores). doc/datasheet.md is the datasheet of the macro and shows them.
+
+| Target | Record |
+|---|---|
+| record-response | response after trim at the five corners against the prototype |
+| record-wakeup | wake-up transient at the corner that settles last |
+| record-code-map | cutoff of all 32 codes at the five corners, model and transistors, and the supply current |
+| record-distortion | HD3 and IM3 against amplitude at tt and ff_cold, with transistor points |
+| record-rejection | supply rejection of 20 mismatch samples, model and transistors |
+| record-noise | noise density at the five corners and its integral, model and transistors |
 
 ## Layout
 
@@ -86,7 +104,7 @@ Magic extracts every MIM at its drawn width and length, because metal 4 covers e
 
 ## Set-up
 
-The project needs ngspice, Magic, netgen and KLayout, the SKY130 kit under PDK_ROOT, Python 3 with the klayout module (PYTHON_EXE) and `signoff`, the sign-off command installed on this machine. The Makefile installs numpy, scipy and pytest with pip.
+The project needs ngspice, Magic, netgen and KLayout, the SKY130 kit under PDK_ROOT, Python 3 with the klayout module (PYTHON_EXE) and `signoff`, the sign-off command installed on this machine. The Makefile installs numpy, scipy, pytest and matplotlib (for the records) with pip.
 
 ```
 make response    # draws the layout, trims and runs the response at tt
@@ -105,9 +123,9 @@ make test        # measurement tests (pytest)
 |---|---|
 | spice/ | one hand-written subcircuit a file (leaf blocks nbq_gm, nbq_cmfb, nbq_clamp, nbq_bias, nbq_tune and the levels nbq_core, nbq_top) |
 | layout/ | the drawing scripts, one block a file, the device primitives in devices.py and the assembly in nbq_core.py |
-| benches/ | the Python benches, which write their ngspice decks, trim and measure |
-| nunatak/ | measurement code and the ngspice driver of the benches |
-| scripts/ | the crossing run, the layout picture and the capacitance table |
+| benches/ | the Python benches, which write their ngspice decks, trim and measure, and the model bench |
+| nunatak/ | measurement code, the model, the netlist capacitance reader, the plot set-up and the ngspice driver |
+| scripts/ | the records, the crossing run, the datasheet's corner tables, the layout picture and the capacitance table |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | the design review, the crossings, the notes on design failures and the layout picture |
+| doc/ | the datasheet, the records, the design review, the crossings, the notes on design failures and the layout picture |

@@ -1,6 +1,6 @@
 # Wake-up common mode with mismatch
 
-The project row wake_cm_mismatch holds the settled output common mode to the specification's 10 mV over 20 fixed-seed mismatch samples at tt. It reads 14.7 mV in the worst sample, with 1 of 20 over the limit (signoff run of signoff/biquad.toml in .ci/run, extracted core, bias and tune). An earlier run of the same circuit with its CA 2% larger read 11.3 mV with 2 of 20 over, because the draw of each sample follows the netlist. Every nominal corner meets the specification's row wake_cm, at 6.4 mV at worst (ff_hot). At the crossings of the ranges the same 20 samples read up to 22.1 mV (ff_cold_low_supply, doc/crossings.md), so the spread is not a matter of the typical corner alone.
+The project row wake_cm_mismatch holds the settled output common mode to the specification's 10 mV over 20 fixed-seed mismatch samples at tt. It reads 14.7 mV in the worst sample, with 1 of 20 over the limit (signoff run of signoff/biquad.toml in .ci/run, extracted core, bias and tune). An earlier run of the same circuit with its CA 2% larger read 11.3 mV with 2 of 20 over, because the draw of each sample follows the netlist. Every nominal corner meets the specification's row wake_cm, at 6.4 mV at worst (ff_hot, 6.35 mV since the wake-up bench trims with no input). At the crossings of the ranges the same 20 samples read up to 22.1 mV (ff_cold_low_supply, doc/crossings.md), so the spread is not a matter of the typical corner alone.
 
 ## Cause
 

@@ -1,0 +1,259 @@
+# nunatak-biquad datasheet
+
+nunatak-biquad is the channel-select filter of a zero-IF Bluetooth Low Energy receiver on SKY130 at 1.8 V. It is a fully differential Gm-C biquad with a second-order Chebyshev lowpass response, 0.5 dB of ripple and a cutoff of 1 MHz, taken 3 dB under the passband peak. A 5-bit current DAC trims the cutoff over process and temperature, and a power-down pin puts the macro to sleep between radio slots. It wakes settled in under 3 µs.
+
+The macro has no logic. The trim code and power-down are pins driven by the SoC, so there is no RTL, logic bench or digital flow to go with it.
+
+Every figure below names its source. "Extracted" figures are transistor simulations of nbq_core, nbq_bias and nbq_tune from the capacitance extraction of their layouts, joined by the nbq_top schematic. "Model" figures come from the Python model in nunatak/model.py, fed by block benches on the same extracted netlists. Unless a section says otherwise, the figures come from the `signoff run` of signoff/biquad.toml and signoff/core.toml that the README names.
+
+## Block diagram
+
+```
+              +----------------------------- nbq_core -----------------------------+
+ inp, inn --->|  Gm1 ---> node A (CA) ---> Gm3 ---> node B (CB) ---+---------------|---> outp, outn
+              |            ^   |  ^                                 |               |
+              |            |   +--+ Gm2 (damping)                   |               |
+              |            +------------------ Gm4 <----------------+               |
+              |       CMFB A, clamp A on node A     CMFB B, clamp B on node B       |
+              +--------------------------------------------------------------------+
+                     ^ vbn, vbp, vbc, pdb                ^ vtune
+ iref, code4..0, pd -+-> nbq_bias (reference, DAC) --> nbq_tune (replica, vtune)
+```
+
+The four transconductors are one cell, an nfet_01v8_lvt pair with triode degeneration between its sources and pfet_01v8 loads. The DAC sets every tail current, and the replica in nbq_tune sets the degeneration gate, so Gm follows the code while Q holds. Each node pair has its own common-mode feedback, which senses through res_high_po resistors and steers a third of each load. In power-down the mirrors are cut and both node pairs are clamped to vcm.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V |
+| inp, inn | input | differential input, common mode 0.9 V |
+| outp, outn | output | differential output, common mode held at vcm |
+| vcm | input | common-mode reference, 0.9 V |
+| iref | input | reference current, 10 µA into the macro, cut in power-down |
+| code4 … code0 | input | cutoff trim, code4 is the MSB, CMOS levels |
+| pd | input | power-down, high to sleep, CMOS level |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.62 V to 1.98 V |
+| Temperature | −20 °C to 85 °C |
+| Input and output common mode | 0.9 V from the vcm pin |
+| Reference current | 10 µA from a PMOS mirror |
+| Source | 5 kΩ per side |
+| Load | 1 pF per output to ground |
+| Signal | 150 mV peak differential for HD3 under −40 dBc |
+
+All figures are taken in this bench (nunatak/bench.py), with the input, vcm, code and pd pins driven through resistors and 1 ns edges.
+
+## Performance summary
+
+| Parameter | Specification | Worst over the corners | Corner | Source |
+|---|---|---|---|---|
+| Cutoff f3db after trim | 0.95 to 1.05 MHz | 0.985 to 1.011 MHz | ss_cold_passives_low, ff_hot | extracted |
+| Passband ripple | 0.2 to 0.8 dB | 0.414 to 0.547 dB | ff_hot_low_supply, ss_cold | extracted |
+| Deviation from the prototype to 2 MHz | ≤ 0.5 dB at tt, ≤ 1 dB | 0.107 dB at tt, 0.251 dB | ss_cold_passives_low | extracted |
+| Supply rejection, DC to 1 MHz, 20 mismatch samples | ≥ 40 dB | 53.1 dB | tt | extracted |
+| Supply rejection at 1 MHz (stretch) | ≥ 50 dB | 53.7 dB | tt | extracted |
+| HD3, 150 mV peak differential at 200 kHz | ≤ −40 dBc | −52.9 dBc | ff_cold | extracted |
+| Wake-up settling, 1% of final | ≤ 5 µs | 2.61 µs | ff_cold | extracted |
+| Wake-up common-mode error | ≤ 10 mV | 6.35 mV | ff_hot | extracted |
+| Supply current | ≤ 200 µA at tt | 161 µA | tt | extracted |
+| Power-down current | ≤ 500 nA at ff, 1.98 V, 85 °C | 158 nA | ff_hot | extracted |
+| CM loop phase margin, codes 0 and 31 | ≥ 55° | 67.8° | ff_cold | extracted |
+| Input noise, 10 kHz to 1 MHz (stretch) | ≤ 250 µVrms | 265 µVrms, missed | ff_hot_low_supply | extracted |
+| Model cutoff against the transistors' | ≤ 3% | 0.35% | ff_hot_low_supply | model and extracted |
+
+ff_hot_low_supply (ff, 1.62 V, 85 °C, passives low) and ss_cold_passives_low (ss, 1.62 V, −20 °C, passives low) are crossings of the specification's ranges that sign-off keeps as corners beside its five.
+
+## Results over the corners
+
+<!-- corner tables: scripts/corner_table.py -->
+
+Transistors, extracted layout, at the code that each bench's trim picks:
+
+| Corner | Code | f3db (MHz) | Ripple (dB) | Deviation (dB) | HD3 (dBc) | Supply (µA) | Noise (µVrms) |
+|---|---|---|---|---|---|---|---|
+| tt | 12 | 0.994 | 0.505 | 0.107 | -64.7 | 161 | 225 |
+| ss_cold | 12 | 0.999 | 0.547 | 0.066 | -57.1 | 155 | 194 |
+| ss_hot | 25 | 0.993 | 0.480 | 0.118 | -70.3 | 252 | 257 |
+| ff_cold | 4 | 0.986 | 0.463 | 0.228 | -52.9 | 104 | 196 |
+| ff_hot | 13 | 1.011 | 0.448 | 0.244 | -78.1 | 174 | 261 |
+| ff_hot_low_supply | 13 | 1.002 | 0.414 | 0.121 | -79.1 | 169 | 265 |
+| ss_cold_passives_low | 5 | 0.985 | 0.434 | 0.251 | -53.7 | 106 | 202 |
+
+Wake-up and common-mode loops, transistors, extracted layout:
+
+| Corner | Clamp release (µs) | Settling (µs) | CM error (mV) | CM excursion (mV) | Loop A margin, code 0 (°) | Loop A margin, code 31 (°) | Loop B margin, code 0 (°) | Loop B margin, code 31 (°) | Loop A crossover, code 31 (MHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.78 | 2.28 | 2.15 | 35.2 | 71.5 | 71.5 | 82.0 | 84.4 | 16.2 |
+| ss_cold | 0.82 | 2.31 | 2.49 | 42.8 | 74.5 | 75.7 | 83.4 | 85.8 | 15.1 |
+| ss_hot | 0.56 | 2.03 | 0.22 | 56.5 | 74.1 | 76.2 | 83.0 | 85.8 | 12.9 |
+| ff_cold | 1.12 | 2.61 | 5.08 | 25.7 | 69.1 | 67.8 | 80.9 | 83.3 | 19.6 |
+| ff_hot | 0.74 | 2.18 | 6.35 | 38.3 | 68.9 | 68.9 | 80.6 | 83.3 | 16.5 |
+| ff_hot_low_supply | 0.73 | 2.15 | 0.83 | 37.7 | 70.5 | 71.0 | 81.0 | 84.0 | 15.6 |
+| ss_cold_passives_low | 1.11 | 2.56 | 2.16 | 31.6 | 70.8 | 73.3 | 80.8 | 83.9 | 16.7 |
+
+Model against transistors at the code of the model bench:
+
+| Corner | Code | f3db, transistors (MHz) | f3db, model (MHz) | Distance (%) | Ripple, model (dB) | HD3, model (dBc) | HD3, transistors (dBc) | Noise, model (µVrms) | Noise, transistors (µVrms) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 12 | 0.9940 | 0.9972 | 0.32 | 0.503 | -64.0 | -64.7 | 225 | 225 |
+| ss_cold | 12 | 0.9990 | 1.0020 | 0.30 | 0.546 | -56.9 | -57.1 | 194 | 194 |
+| ss_hot | 25 | 0.9926 | 0.9956 | 0.30 | 0.479 | -72.0 | -70.3 | 257 | 257 |
+| ff_cold | 4 | 0.9860 | 0.9894 | 0.35 | 0.460 | -52.5 | -52.9 | 195 | 196 |
+| ff_hot | 13 | 1.0110 | 1.0145 | 0.35 | 0.447 | -92.1 | -78.1 | 261 | 261 |
+| ff_hot_low_supply | 13 | 1.0021 | 1.0056 | 0.35 | 0.412 | -79.0 | -79.1 | 265 | 265 |
+| ss_cold_passives_low | 5 | 0.9849 | 0.9882 | 0.34 | 0.432 | -53.7 | -53.7 | 202 | 202 |
+
+<!-- end of corner tables -->
+
+## Frequency response
+
+![response](records/response.png)
+
+The response after trim at the five corners lies within 0.25 dB of the ideal prototype up to 2 MHz (`make record-response`, extracted, doc/records/response.csv).
+
+## Trim
+
+The cutoff rises with the code. The DAC gives the tails I(code) = (10 + code) × 0.5 µA per unit at the 10 µA reference, so the tail current grows fourfold from code 0 to code 31. The cutoff grows only 2.3 times over the same range (0.62 to 1.41 MHz at tt), roughly as the current to the power 0.58. One step moves the cutoff by 6.1% at code 0 and 1.4% at code 31, 2.7% on average.
+
+| Corner | Code picked | Cutoff at codes 0 and 31 (MHz) | Step at the picked code | Model's distance from the transistors, worst code |
+|---|---|---|---|---|
+| tt | 12 | 0.621, 1.412 | 2.6% | 0.33% |
+| ss_cold | 12 | 0.624, 1.423 | 2.6% | 0.31% |
+| ss_hot | 25 | 0.479, 1.087 | 1.6% | 0.30% |
+| ff_cold | 4 | 0.801, 1.837 | 4.3% | 0.36% |
+| ff_hot | 13 | 0.615, 1.397 | 2.5% | 0.36% |
+
+The cutoffs are the transistors' at each of the 32 codes (`make record-code-map`, extracted, doc/records/code_map.csv and code_map_summary.csv). The trim leaves at most half a step of error, 2.2% at ff_cold, inside the specification's 5%. The range covers every corner with three codes to spare at ss_hot and four at ff_cold.
+
+![code map](records/code_map.png)
+
+A user of the macro trims it once per part, at its supply and temperature of use or at a calibration point:
+
+1. Release power-down and apply a tone near 1 MHz through the filter, or use the receiver's own calibration path.
+2. Find the code whose cutoff lies nearest 1 MHz by bisection over the 32 codes, as the benches do (`trim` in nunatak/bench.py). The cutoff rises with the code, so the benches take seven measurements, codes 0 and 31 and five halvings.
+3. Keep the code in the SoC's register and drive the code pins from it.
+
+The trim corrects process and temperature together. At a fixed code the cutoff falls by about 0.25% per °C, from 0.999 MHz at ss_cold to 0.764 MHz at ss_hot with code 12 and from 0.986 MHz to 0.756 MHz between ff_cold and ff_hot with code 4 (code map record). With half a step of trim error, a part therefore stays within 5% for about ±10 °C around the temperature at which it was trimmed, and the SoC must trim again when the temperature moves further. The benches set the code before the operating point, so the settling after a code change in operation was not simulated. Changing the code in power-down, or before a receive slot, avoids relying on it.
+
+## Supply current
+
+The supply current rises with the code, from about 74 µA at code 0 to about 300 µA at code 31 at every corner, since the DAC sets every tail and the CMFB and tune currents with it. The specification holds it to 200 µA at tt, where the trim picks code 12 and the macro draws 161 µA (row idd, extracted). Where the cells are slow the trim picks a high code, and the current follows. ss_hot picks code 25 and draws 252 µA, over the 200 µA that holds at tt. At the crossing ff, 1.98 V, 85 °C with passives high the wake-up bench picks code 23 and draws 248 µA (doc/crossings.md). A system budget must allow for the 252 µA of ss_hot.
+
+| Corner | Code picked | Supply current (µA) |
+|---|---|---|
+| tt | 12 | 161 |
+| ss_cold | 12 | 155 |
+| ss_hot | 25 | 252 |
+| ff_cold | 4 | 104 |
+| ff_hot | 13 | 174 |
+
+The currents come from the operating point of the model bench at each code (`make record-code-map`, extracted, doc/records/supply_current.csv). They agree with the wake-up bench's settled current after release, which is the figure of row idd.
+
+![supply current](records/supply_current.png)
+
+## Power-down and wake-up
+
+In power-down the macro draws 158 nA from vdd and 0.9 nA from the reference pin at ff, 1.98 V and 85 °C (row ipd_total, 159 nA, extracted). After pd falls, the outputs stay clamped to vcm until a copy of the tail current beats a reference from vbc. The clamps let go 0.56 µs (ss_hot) to 1.12 µs (ff_cold) after the release, and the differential output is within 1% of its final value 2.03 µs to 2.61 µs after it. The corner table above gives each corner's figures.
+
+![wake-up](records/wakeup.png)
+
+The wake-up bench trims with no input, then holds 100 mV differential at the input and releases pd at 1 µs. The plot shows ff_cold, the corner that settles last (extracted, `make record-wakeup`). The common mode swings by up to 56.5 mV (ss_hot) while the loops take over and is within 10 mV of 0.9 V from the 5 µs mark on at every corner.
+
+## Common-mode loops
+
+The loops bench breaks each CM loop at its ctl and cfb ports with a Tian probe, at codes 0 and 31, the ends of the trim range. The margins of both loops at both codes are in the second corner table above. The lowest is 67.8° (loop A at code 31, ff_cold), against the specification's 55°.
+
+## Linearity
+
+The worst HD3 at the specification's 150 mV peak differential and 200 kHz is −52.9 dBc at ff_cold, 12.9 dB inside the −40 dBc limit (row hd3, extracted). ff_cold picks the lowest code, where the tails carry least and the signal takes the largest share of them. The model puts ff_cold at −40 dBc for about 255 mV. Its IM3, two tones at 200 and 250 kHz of 150 mV each, is −45.3 dBc at ff_cold and −54.2 dBc at tt.
+
+Each cell's third-order term first expands and then compresses with amplitude, so HD3 has a notch between 80 mV and 150 mV whose place depends on the corner. Below it HD3 stays near −70 to −80 dBc. The model follows the transistors through this, at 21 of 25 points within 1 dB (`make record-distortion`, hd3 bench at 25, 50, 100, 150 and 300 mV, doc/records/distortion_summary.csv). The misses lie at the notch, where the cells' static transfer nearly cancels and other terms set the distortion: 14.0 dB at ff_hot and 150 mV (model −92.1 dBc, transistors −78.1 dBc), 2.8 dB at tt and 100 mV, and 1.8 dB and 4.4 dB at ss_hot at 150 mV and 300 mV. The model's HD3 is not to be trusted within the notch.
+
+![distortion](records/distortion.png)
+
+## Supply rejection
+
+The supply rejection is the 10 kHz signal gain over the gain from vdd to the differential output. A matched filter has almost none of that gain, so the figure is set by mismatch. Over 20 fixed-seed samples at tt the worst is 53.1 dB and the median 58.8 dB from DC to 1 MHz, against the specification's 40 dB (row psrr, extracted). At 1 MHz the worst is 53.7 dB, over the stretch figure of 50 dB. At ss, 1.62 V, −20 °C with passives low the worst sample reads 50.3 dB (row psrr_crossing).
+
+The model takes the supply currents of each sample's mismatched cells and carries the common-mode half of each node pair, whose swing the mismatch turns differential. It agrees with the psrr bench within 0.05 dB in every sample, 53.08 dB worst and 58.77 dB median (`make record-rejection`, doc/records/rejection_samples.csv). The worst sample dips to 53.1 dB near 0.8 MHz and stays above 53 dB up to 10 MHz.
+
+![rejection](records/rejection.png)
+
+## Noise
+
+The input-referred noise from 10 kHz to 1 MHz is 225 µVrms at tt and 194 to 261 µVrms over the five corners (extracted, .noise). It is over the specification's stretch figure of 250 µVrms at the hot corners (257 µVrms at ss_hot, 261 µVrms at ff_hot and 265 µVrms at ff_hot_low_supply). The stretch row is printed only. At tt the tails give 59% of the output noise and the loads 30%, with flicker noise rising below 100 kHz. The model takes the noise current into each held node pair and agrees with the transistors within 0.05% at every corner (`make record-noise`, doc/records/noise_summary.csv).
+
+![noise](records/noise.png)
+
+## Mismatch
+
+Rows with mismatch run 20 fixed-seed samples.
+
+| Row | Corner | Limit | Worst sample | Spread | Source |
+|---|---|---|---|---|---|
+| psrr | tt | ≥ 40 dB | 53.1 dB | 53.1 to 63.1 dB | extracted |
+| psrr_1meg (stretch) | tt | ≥ 50 dB | 53.7 dB | 53.7 to 63.8 dB | extracted |
+| psrr_crossing | ss_cold_passives_low | ≥ 40 dB | 50.3 dB | 50.3 to 59.8 dB | extracted |
+| wake_cm_mismatch | tt | ≤ 10 mV | 14.7 mV, missed | 0.18 to 14.7 mV, 1 of 20 over | extracted |
+
+wake_cm_mismatch is not met. The load mirrors' mismatch gives about 4 mV (one sigma) of settled common-mode error, and the CMFB as planned has too little loop gain at DC to hold it to 10 mV in every sample. Three attempts are recorded in doc/failures/wake_cm_mismatch.md, and the row stands in signoff/pending. The specification's own row wake_cm holds at every corner.
+
+## Crossings of the ranges
+
+CROSSING_FIGURES
+
+## Model
+
+The model predicts the differential response from the loss-aware biquad
+
+H(s) = Gm1 Gm3 / (s² CA CB + s (CA gB + CB (Gm2 + gA)) + Gm3 Gm4 + (Gm2 + gA) gB),
+
+with each of its terms taken from block benches at the same corner and code, inside the one command bench `model` (benches/model.py).
+
+| Term | Where it comes from |
+|---|---|
+| Gm1, Gm3, Gm4 | AC transfer of each cell with both node pairs held at the trimmed filter's own operating point, 1 kHz to 100 MHz |
+| Gm2 | mean of the other three, since it shares node A with that node's loss |
+| Zero and pole of each cell | fitted to the same transfer up to 100 MHz, where the zero of the degeneration's capacitance lies near 90 MHz at tt |
+| gA, gB | real part of each held node's admittance |
+| CA, CB | MIMs and wiring read from the extracted netlist, each MIM size measured once at the corner, plus the devices' own capacitance from the core with every capacitor taken out, plus half the 1 pF load on node B |
+| Cubic term | DC transfer of Gm1 over ±0.6 V, as the cubic that gives each cell's own third harmonic at the amplitude it sees |
+| Supply coupling | current into the differential and common-mode half of each held node pair per volt on vdd, and the admittance of the common-mode halves with their coupling to the differential ones, 1 kHz to 100 MHz, in each mismatch sample |
+| Noise | noise current into each held node pair from .noise, 1 kHz to 10 MHz |
+
+The held nodes belong to the filter itself, switched by noiseless resistors, so a mismatch sample is one draw for the filter and its block figures. The netlist and device capacitances come to within 0.3% to 0.4% of the node capacitance that the held admittance shows. We have not traced that gap. It is what puts the model's cutoff about 0.3% high at every corner.
+
+| Figure | Model against transistors | Where |
+|---|---|---|
+| Cutoff, trimmed code | 0.30% to 0.35% high at every corner (row model_f3db ≤ 3%) | signoff run, third corner table |
+| Cutoff, all 32 codes | 0.28% to 0.36% high | doc/records/code_map.csv |
+| Ripple | within 0.003 dB | third corner table |
+| HD3 | within 1 dB at 21 of 25 points, up to 14 dB off in the notch | doc/records/distortion_summary.csv |
+| Supply rejection, 20 samples | within 0.05 dB in every sample | doc/records/rejection_samples.csv |
+| Noise, 10 kHz to 1 MHz | within 0.05% | doc/records/noise_summary.csv |
+
+The project row model_ripple holds the model's ripple to the specification's 0.2 to 0.8 dB at every corner. A planted fault draws each segment of the CMFB sense resistors a tenth of its length, a slip of one digit in layout/cmfb.py. The node losses then rise to about 23% and 20% of Gm at tt, the model's ripple falls under 0.1 dB at every corner and model_ripple fails. At tt model_f3db still reads 0.28%, since the model follows the changed losses.
+
+## Layout
+
+![layout](nbq_core.png)
+
+| Cell | Size | Area | Wiring capacitance |
+|---|---|---|---|
+| nbq_core | 423.5 µm × 135.8 µm | 57 492 µm² | 1817 fF |
+| nbq_bias | 100.4 µm × 56.1 µm | 5 614 µm² | 429 fF |
+| nbq_tune | 46.4 µm × 23.1 µm | 1 072 µm² | 41 fF |
+
+The three blocks are clean in the kit's KLayout deck and in Magic's full rules and match their schematics in netgen (signoff/core.toml, SIGNOFF PASS). The core's 0.057 mm² is within the plan's 0.06 mm². The three blocks are drawn apart and joined by the nbq_top schematic, which estimates each line between them at 30 fF (10 fF for itune).
+
+## What was not run
+
+- Node A's excursion during wake-up has no row. Only the outputs' common mode is held.
+- Noise figures come from .noise and are not checked in a transient, since ngspice's devices are silent there.
+- The settling after a code change in operation was not simulated.
+- The trim was not run as a closed loop on chip, since the calibration search is later work. Each bench trims by bisection on its own simulation.
