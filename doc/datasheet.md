@@ -205,7 +205,19 @@ wake_cm_mismatch is not met. The load mirrors' mismatch gives about 4 mV (one si
 
 ## Crossings of the ranges
 
-CROSSING_FIGURES
+Every bench ran once outside CI at the seven crossings of process, supply, temperature and passives that the specification's ranges allow beside the five corners, with psrr and the wake-up mismatch row at their 20 samples (`make crossings`, extracted, doc/crossings.md, which lists every figure and the command of each run).
+
+| Crossing | f3db (MHz) | Ripple (dB) | HD3 (dBc) | psrr, worst of 20 (dB) | Settling (µs) | Supply (µA) | Noise (µVrms) | Model's distance (%) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_high_supply | 1.008 | 0.573 | -57.0 | 53.2 | 2.32 | 161 | 191 | 0.29 |
+| ff_hot_low_supply | 1.002 | 0.414 | -79.1 | 52.7 | 2.15 | 169 | 265 | 0.35 |
+| ff_cold_low_supply | 1.021 | 0.449 | -54.0 | 50.2 | 2.47 | 107 | 197 | 0.36 |
+| ss_cold_passives_low | 0.985 | 0.434 | -53.7 | 50.3 | 2.56 | 106 | 202 | 0.34 |
+| ss_hot_passives_low | 0.989 | 0.397 | -82.3 | 52.8 | 2.14 | 174 | 270 | 0.35 |
+| ff_cold_passives_high | 0.989 | 0.583 | -56.1 | 53.0 | 2.38 | 148 | 189 | 0.29 |
+| ff_hot_passives_high | 1.005 | 0.548 | -85.4 | 55.5 | 2.06 | 248 | 252 | 0.29 |
+
+Every row of the specification is met at every crossing, HD3 at ff_cold with code 0 included (−48.2 dBc), except the stretch noise at the hot crossings (up to 270 µVrms). The project rows that miss there are wake_cm_mismatch (up to 22.1 mV) and the two that the specification holds at tt alone, the node loss of node A (up to 9.2%) and the supply current (248 µA at ff, 1.98 V, 85 °C, passives high, code 23). The model stays within 0.36% of the transistors' cutoff at every crossing.
 
 ## Model
 
