@@ -157,8 +157,7 @@ def run():
     order = np.argsort(vin)
     model.write_record(folder, "transfer", input=vin[order], current=((holdap - holdan) / 2)[order])
     cell = model.read_record(folder, "cell")
-    gm = [model.Transconductor.fit(freq_ports, values) for values in (gm1, -cell["y_ba"], cell["y_ab"])]
-    node_a, node_b = node_capacitance(code, model.mean_transconductor(gm), mims, wiring)
+    node_a, node_b = node_capacitance(code, model.transconductors(cell)[1], mims, wiring)
     model.write_capacitance(folder, node_a, node_b)
     model.write_conditions(folder, temperature=float(os.environ["SIGNOFF_TEMP"]), code=code,
                            supply_current=-point["i(vsup)"])

@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from nunatak import measure
-from nunatak.bench import core_node, fixture, main, trim, write_deck
+from nunatak.bench import core_node, fixture, main, set_code, trim, write_deck
 from nunatak.spice import Session
 
 RELEASE = 1e-6
@@ -23,7 +23,8 @@ def run():
     deck, folder = write_deck("wakeup", ".param held=0\n" + fixture(signal=f"dc {{vcm+SIGN{INPUT / 2:g}*held}}", pd=pd))
     with Session(deck, folder) as session:
         code, _ = trim(session, folder)
-        session.command("alterparam held=1", f"alterparam code={code}", "reset")
+        session.command("alterparam held=1")
+        set_code(session, code)
         session.command("tran 2n {:g} 0 5n".format(STOP),
                         "let differential = v(outp)-v(outn)", "let common = (v(outp)+v(outn))/2",
                         "let supply = -i(vsup)", f"let clamp = v({core_node('xclampa.on')})",

@@ -411,14 +411,19 @@ def _interpolate_complex(scale, values, at, what):
 
 # PARAMETERS FROM BLOCK RECORDS
 
-def from_records(folder):
-    """The model at one corner and code, from the block records that the model bench writes."""
-    cell = read_record(folder, "cell")
+def transconductors(cell):
+    """Gm1 to Gm4 from a cell record, Gm2 standing for the mean of the other three."""
     freq = cell["frequency"]
     gm1 = Transconductor.fit(freq, cell["gm1"])
     gm3 = Transconductor.fit(freq, -cell["y_ba"])
     gm4 = Transconductor.fit(freq, cell["y_ab"])
-    gm2 = mean_transconductor([gm1, gm3, gm4])
+    return gm1, mean_transconductor([gm1, gm3, gm4]), gm3, gm4
+
+
+def from_records(folder):
+    """The model at one corner and code, from the block records that the model bench writes."""
+    cell = read_record(folder, "cell")
+    gm1, gm2, gm3, gm4 = transconductors(cell)
     loss_a = float(cell["y_aa"][0].real) - gm2.gm
     loss_b = float(cell["y_bb"][0].real)
     if loss_a <= 0 or loss_b <= 0:
