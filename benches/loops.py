@@ -17,7 +17,7 @@ LOOPS = ("a", "b")
 FILTER = """
 xcore inp inn outp outn vcm vbn vbp vbc vtune pdb ctla cfba ctlb cfbb vdd 0 nbq_core
 xbias iref code0 code1 code2 code3 code4 pd vbn vbp vbc itune pdb vdd 0 nbq_bias
-xtune itune vcm vbn vtune pd vdd 0 nbq_tune
+xtune itune vcm vbn vbc vtune pd vdd 0 nbq_tune
 
 * LINES BETWEEN THE BLOCKS
 cwvbn vbn 0 30f

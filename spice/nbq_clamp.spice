@@ -1,16 +1,21 @@
 * nbq_clamp
-.subckt nbq_clamp a b vcm pdb vbn vbc vdd vss
+.subckt nbq_clamp a b lag vcm pdb vbn vbc vdd vss
 
 * RELEASE DETECTOR
-* A copy of the tail current (I/6 from vbn) against a reference of 2 I/15 mirrored from vbc, which
-* is up as soon as the DAC conducts. hold stays high until the tails carry about 80% of their
-* current, so the clamps let go once the tails and the loads that follow them are nearly settled.
-* In power-down pdb sets hold high.
-xmdr mirror vbc vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdd mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdp hold mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdn hold vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* A copy of the tail current (I/4 from vbn) against a reference of I/5, I/6 mirrored from vbc and
+* scaled 6:5 in the PMOS mirror. vbc is up as soon as the DAC conducts, so hold stays high until the
+* tails carry about 80% of their current. Every device has the finger of the diode it copies.
+xmdr mirror vbc vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmdd mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+xmdp hold mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+xmdn hold vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* LATCH
+* Once hold falls it is held low, so a code step that lets the vbc reference outrun vbn cannot
+* close the clamps again. Only pd opens the latch, and pdb then sets hold high without a fight.
 xmset hold pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xml1 hold holdb latch vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xml2 latch pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * GATE DRIVE
 * two inverters switch both halves of each gate rail to rail at one instant
@@ -26,4 +31,10 @@ xna a on vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=
 xpa a holdb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xnb b on vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpb b holdb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+
+* LAG RESET
+* The CMFB's lag capacitor is shorted while the node is clamped, so that its gain stage starts from
+* zero at release whatever the vcm pin did under the clamp current.
+xnl lag on vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpl lag holdb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends nbq_clamp

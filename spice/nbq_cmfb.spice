@@ -1,5 +1,5 @@
 * nbq_cmfb
-.subckt nbq_cmfb outp outn vcm cmc vbc pdb vdd vss
+.subckt nbq_cmfb outp outn vcm cmc lag vbc pdb vdd vss
 
 * SENSE
 * about 1.3 MOhm a side keeps the sense loss near 2.3% of Gm; drawn as a chain of equal segments
@@ -13,7 +13,7 @@ xcs2a outn sense sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcs2b sense outn sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 * ERROR PAIR
-* weak inversion, 3.5 uA a side, for the most gm per current
+* weak inversion, 3.5 uA a side, for the most gm per current; it alone sets the loop's crossover
 xme1 dsense sense st vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xme2 cmc vcm st vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmet st vbc vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
@@ -22,6 +22,25 @@ xmet st vbc vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.1
 * cmc sits on the vcm side, the copy of the common-mode loads
 xmp1 dsense dsense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmp2 cmc cmc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* LAG FILTER
+* The gain stage sees the sense node through a lowpass, so it adds loop gain at DC and none near the
+* crossover. The pole sits near 30 kHz with the sense resistors' 0.65 MOhm counted.
+xrf sense lag vss sky130_fd_pr__res_high_po_0p35 l=1200
+* The capacitor is returned to vcm, so that a step of the vcm pin reaches both inputs of the gain
+* stage at once. The clamp shorts it until release.
+xcf lag vcm sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+
+* GAIN STAGE
+* A pair with a mirror load adds its whole output current to cmc, so with a tail of 6/4 of the error
+* pair's the loop gain at DC is about four times the error pair's alone.
+xmg1 mirror lag gt vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xmg2 cmc vcm gt vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* The tail gate follows vbc through about 0.3 us, so that the mirror keeps up as the stage wakes.
+xrg vbc gtail vss sky130_fd_pr__res_high_po_0p35 l=600
+xmgt gt gtail vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xmgd mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xmgo cmc mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * POWER-DOWN
 xmoff cmc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -9,12 +9,12 @@ xgm3 ap an outp outn ctlb vbp vbn vtune vdd vss nbq_gm
 xgm4 outp outn an ap ctla vbp vbn vtune vdd vss nbq_gm
 
 * COMMON-MODE FEEDBACK
-xcmfba ap an vcm cfba vbc pdb vdd vss nbq_cmfb
-xcmfbb outp outn vcm cfbb vbc pdb vdd vss nbq_cmfb
+xcmfba ap an vcm cfba laga vbc pdb vdd vss nbq_cmfb
+xcmfbb outp outn vcm cfbb lagb vbc pdb vdd vss nbq_cmfb
 
 * CLAMPS
-xclampa ap an vcm pdb vbn vbc vdd vss nbq_clamp
-xclampb outp outn vcm pdb vbn vbc vdd vss nbq_clamp
+xclampa ap an laga vcm pdb vbn vbc vdd vss nbq_clamp
+xclampb outp outn lagb vcm pdb vbn vbc vdd vss nbq_clamp
 
 * CAPACITORS
 * Each floating capacitor is split into antiparallel halves, top plate first, as drawn, so that the

@@ -1,12 +1,12 @@
 * nbq_tune
-.subckt nbq_tune itune vcm vbn vtune pd vdd vss
+.subckt nbq_tune itune vcm vbn vbc vtune pd vdd vss
 
 * HALF-CELL REPLICA
 * gate at vcm and one tail, so xs sits where the cell sources sit
 xmr vdd vcm xs vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xmrt xs vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-* a third of a tail sinks itune; in two 10 um fingers, since a third of four 15 um fingers is no whole finger
-xmrti xs vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+* I(code)/3 sinks itune; two fingers of the vbc diode, since a third of a tail is no whole 15 um finger
+xmrti xs vbc vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * DEGENERATION REPLICA
 * diode at I(code)/3, so the triode copies see an overdrive that grows as sqrt(I(code))
