@@ -158,6 +158,35 @@ def tian_loop_gain(v1, i1, v2, i2):
     return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
 
 
+def loop_transconductance(current, common, gain):
+    """Part of a common-mode test current that the loop returns, per volt of the node's common mode.
+
+    The node takes i = (G + g) v, where g is its own conductance and G the loop's, and the loop gain is
+    T = G / g, so G = (i / v) T / (1 + T).
+    """
+    common, gain = complex(common), complex(gain)
+    if not (np.isfinite(common) and np.isfinite(gain)) or common == 0 or gain == -1:
+        raise MeasurementError("the common-mode test gave no finite response")
+    return float(abs(current / common * gain / (1 + gain)))
+
+
+def doublet_zero(freq, transconductance, below):
+    """Zero of a lag doublet: the highest frequency under the mid-band floor at which the loop
+    transconductance still stands 3 dB above that floor. The floor is the least value below the given
+    frequency, where the node capacitance has not yet taken over."""
+    freq, (values,) = _series(freq, np.abs(np.asarray(transconductance)))
+    band = np.nonzero(freq < below)[0]
+    if band.size < 3:
+        raise MeasurementError("fewer than three points below the crossover")
+    floor = band[np.argmin(values[band])]
+    level = np.sqrt(2) * values[floor]
+    if values[0] < level:
+        raise MeasurementError("the loop transconductance at the lowest frequency is within 3 dB of its floor")
+    above = np.nonzero(values[:floor + 1] >= level)[0][-1]
+    ratio = np.log(values[above] / level) / np.log(values[above] / values[above + 1])
+    return float(freq[above] * (freq[above + 1] / freq[above]) ** ratio)
+
+
 def phase_margin(freq, gain):
     """Phase margin in degrees and crossing frequency at the first fall of |gain| through 1."""
     freq, (gain,) = _series(freq, gain)

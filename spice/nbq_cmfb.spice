@@ -29,7 +29,7 @@ xmp2 cmc cmc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.5
 xrf sense lag vss sky130_fd_pr__res_high_po_0p35 l=1200
 * The capacitor is returned to vcm, so that a step of the vcm pin reaches both inputs of the gain
 * stage at once. The clamp shorts it until release.
-xcf lag vcm sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+xcf lag vcm sky130_fd_pr__cap_mim_m3_1 w=60 l=40
 
 * GAIN STAGE
 * A pair with a mirror load adds its whole output current to cmc, so with a tail of 6/4 of the error
@@ -38,9 +38,9 @@ xmg1 mirror lag gt vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=4
 xmg2 cmc vcm gt vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * The tail gate follows vbc through about 0.3 us, so that the mirror keeps up as the stage wakes.
 xrg vbc gtail vss sky130_fd_pr__res_high_po_0p35 l=600
-xmgt gt gtail vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-xmgd mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xmgo cmc mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xmgt gt gtail vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xmgd mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xmgo cmc mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 * POWER-DOWN
 xmoff cmc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
