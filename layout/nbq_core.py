@@ -23,18 +23,22 @@ ROW = [
     ("xgm2", gm, {"inp": "ap", "inn": "an", "outp": "an", "outn": "ap", "ctl": "ctla"} | BIAS),
     ("xgm4", gm, {"inp": "outp", "inn": "outn", "outp": "an", "outn": "ap", "ctl": "ctla"} | BIAS),
     ("xgm3", gm, {"inp": "ap", "inn": "an", "outp": "outp", "outn": "outn", "ctl": "ctlb"} | BIAS),
-    ("xcmfba", cmfb, {"outp": "ap", "outn": "an", "vcm": "vcm", "cmc": "cfba", "vbc": "vbc", "pdb": "pdb"} | SUPPLIES),
-    ("xcmfbb", cmfb, {"outp": "outp", "outn": "outn", "vcm": "vcm", "cmc": "cfbb", "vbc": "vbc", "pdb": "pdb"} | SUPPLIES),
-    ("xclampa", clamp, {"a": "ap", "b": "an", "vcm": "vcm", "pdb": "pdb", "vbn": "vbn", "vbc": "vbc"} | SUPPLIES),
-    ("xclampb", clamp, {"a": "outp", "b": "outn", "vcm": "vcm", "pdb": "pdb", "vbn": "vbn", "vbc": "vbc"} | SUPPLIES),
+    ("xcmfba", cmfb, {"outp": "ap", "outn": "an", "vcm": "vcm", "cmc": "cfba", "lag": "laga", "vbc": "vbc",
+                      "pdb": "pdb"} | SUPPLIES),
+    ("xcmfbb", cmfb, {"outp": "outp", "outn": "outn", "vcm": "vcm", "cmc": "cfbb", "lag": "lagb", "vbc": "vbc",
+                      "pdb": "pdb"} | SUPPLIES),
+    ("xclampa", clamp, {"a": "ap", "b": "an", "lag": "laga", "vcm": "vcm", "pdb": "pdb", "vbn": "vbn",
+                        "vbc": "vbc"} | SUPPLIES),
+    ("xclampb", clamp, {"a": "outp", "b": "outn", "lag": "lagb", "vcm": "vcm", "pdb": "pdb", "vbn": "vbn",
+                        "vbc": "vbc"} | SUPPLIES),
 ]
 CAPACITORS = {"ap": "ap", "an": "an", "outp": "outp", "outn": "outn", "vss": "vss"}
 
 # CHANNEL TRACKS
 # From the row down to the capacitors. The bias lines sit under a met4 shield on the upper vss track,
 # and the signal pairs run side by side on the lower tracks so that each pair's wiring is alike.
-TRACKS = ["vdd", "vbp", "vbn", "vtune", "vbc", "vss_shield", "pdb", "vcm", "ctla", "cfba", "ctlb", "cfbb",
-          "inp", "inn", "ap", "an", "outp", "outn", "vss"]
+TRACKS = ["vdd", "vbp", "vbn", "vtune", "vbc", "vss_shield", "pdb", "vcm", "laga", "lagb", "ctla", "cfba", "ctlb",
+          "cfbb", "inp", "inn", "ap", "an", "outp", "outn", "vss"]
 WIDE = {"vdd": 1.6, "vss": 1.6, "vss_shield": 1.6}
 TRACK = 0.8
 SPACE = 0.8

@@ -31,8 +31,11 @@ viref irefsource iref 0
 DUT = "xdut inp inn outp outn vcm iref code0 code1 code2 code3 code4 pd vdd 0 nbq_top"
 
 
-def fixture(signal="dc {vcm}", pd="dc 0", dut=DUT):
-    """The bench around the filter: source and load impedances, code and pd drive, reference current."""
+def fixture(signal="dc {vcm}", pd="dc 0", dut=DUT, code=None):
+    """The bench around the filter: source and load impedances, code and pd drive, reference current.
+
+    code gives each code pin's source, bit 0 first; by default each is a DC level from the parameter code."""
+    code = code or [f"{{b{bit}*vdd}}" for bit in range(5)]
     return f"""
 .param code=16 signal_ac=1 supply_ac=0
 .param b0={{code-2*floor(code/2)}} b1={{floor(code/2)-2*floor(code/4)}} b2={{floor(code/4)-2*floor(code/8)}}
@@ -52,11 +55,11 @@ rinp sourcep inp 5k
 rinn sourcen inn 5k
 
 * CODE AND POWER-DOWN
-vcode0 drive0 0 {{b0*vdd}}
-vcode1 drive1 0 {{b1*vdd}}
-vcode2 drive2 0 {{b2*vdd}}
-vcode3 drive3 0 {{b3*vdd}}
-vcode4 drive4 0 {{b4*vdd}}
+vcode0 drive0 0 {code[0]}
+vcode1 drive1 0 {code[1]}
+vcode2 drive2 0 {code[2]}
+vcode3 drive3 0 {code[3]}
+vcode4 drive4 0 {code[4]}
 rcode0 drive0 code0 1k
 rcode1 drive1 code1 1k
 rcode2 drive2 code2 1k

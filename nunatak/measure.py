@@ -171,20 +171,23 @@ def loop_transconductance(current, common, gain):
 
 
 def doublet_zero(freq, transconductance, below):
-    """Zero of a lag doublet: the highest frequency under the mid-band floor at which the loop
-    transconductance still stands 3 dB above that floor. The floor is the least value below the given
-    frequency, where the node capacitance has not yet taken over."""
+    """Zero of a lag doublet in a loop transconductance, from its low-frequency value G0, its mid-band
+    floor Gf (the least value below the given frequency, where the node capacitance has not yet taken over)
+    and the frequency f3 at which it stands 3 dB above the floor. For G0 (1 + s/wz) / (1 + s A0/wz) with
+    A0 = G0/Gf, the zero lies at f3 A0 / sqrt(A0^2 - 2)."""
     freq, (values,) = _series(freq, np.abs(np.asarray(transconductance)))
     band = np.nonzero(freq < below)[0]
     if band.size < 3:
         raise MeasurementError("fewer than three points below the crossover")
     floor = band[np.argmin(values[band])]
     level = np.sqrt(2) * values[floor]
-    if values[0] < level:
+    if values[0] <= level * 1.01:
         raise MeasurementError("the loop transconductance at the lowest frequency is within 3 dB of its floor")
     above = np.nonzero(values[:floor + 1] >= level)[0][-1]
     ratio = np.log(values[above] / level) / np.log(values[above] / values[above + 1])
-    return float(freq[above] * (freq[above + 1] / freq[above]) ** ratio)
+    corner = freq[above] * (freq[above + 1] / freq[above]) ** ratio
+    gain = values[0] / values[floor]
+    return float(corner * gain / np.sqrt(gain ** 2 - 2))
 
 
 def phase_margin(freq, gain):

@@ -25,18 +25,20 @@ xmp2 cmc cmc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.5
 
 * LAG FILTER
 * The gain stage sees the sense node through a lowpass, so it adds loop gain at DC and none near the
-* crossover. The pole sits near 30 kHz with the sense resistors' 0.65 MOhm counted.
+* crossover. The pole sits near 17 kHz with the sense resistors' 0.65 MOhm counted, and the zero near
+* 120 kHz at tt.
 xrf sense lag vss sky130_fd_pr__res_high_po_0p35 l=1200
 * The capacitor is returned to vcm, so that a step of the vcm pin reaches both inputs of the gain
-* stage at once. The clamp shorts it until release.
+* stage at once. The clamp shorts it until about 0.5 us after release.
 xcf lag vcm sky130_fd_pr__cap_mim_m3_1 w=60 l=40
 
 * GAIN STAGE
-* A pair with a mirror load adds its whole output current to cmc, so with a tail of 6/4 of the error
-* pair's the loop gain at DC is about four times the error pair's alone.
+* A pair with a mirror load adds its whole output current to cmc. Its tail of 4/3 I(code), twice the
+* error pair's, gives about five times the error pair's loop gain at DC. The mirror sits at the same
+* current density as the CMFB diode, so that both input devices see one drain voltage.
 xmg1 mirror lag gt vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xmg2 cmc vcm gt vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-* The tail gate follows vbc through about 0.3 us, so that the mirror keeps up as the stage wakes.
+* The tail gate follows vbc through about 0.5 us, so that the mirror keeps up as the stage wakes.
 xrg vbc gtail vss sky130_fd_pr__res_high_po_0p35 l=600
 xmgt gt gtail vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xmgd mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9

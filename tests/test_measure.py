@@ -238,3 +238,54 @@ def test_tian_probe_of_ideal_loop():
     assert measure.tian_loop_gain(v1, i1, v2, i2) == pytest.approx(loop, rel=1e-9)
     with pytest.raises(MeasurementError):
         measure.tian_loop_gain(v1, i1, v2, i2[:-1])
+
+
+# COMMON-MODE LOOP
+
+def lag_doublet(freq, floor=0.04e-3, gain=4.0, pole=30e3):
+    s = 1j * np.asarray(freq)
+    return floor * (gain + s / pole) / (1 + s / pole)
+
+
+def node_test(freq, loop, own=2e-6, capacitance=1e-12):
+    """Common-mode voltage that a unit test current gives on a node with its own conductance and a loop."""
+    s = 2j * np.pi * np.asarray(freq)
+    return 1 / (loop + own + s * capacitance), loop / (own + s * capacitance)
+
+
+def test_loop_transconductance_of_known_node():
+    freq = np.array([1e3])
+    loop = lag_doublet(freq)
+    common, gain = node_test(freq, loop)
+    found = measure.loop_transconductance(1.0, common[0], gain[0])
+    assert found == pytest.approx(abs(loop[0]), rel=1e-9)
+    # the node's own conductance is not the loop's
+    assert found < 1 / abs(common[0])
+    # half the test current gives the same transconductance, not half of it
+    assert measure.loop_transconductance(0.5, common[0] / 2, gain[0]) == pytest.approx(found, rel=1e-9)
+
+
+def test_loop_transconductance_bad_input_raises():
+    with pytest.raises(MeasurementError):
+        measure.loop_transconductance(1.0, 0.0, 100.0)
+    with pytest.raises(MeasurementError):
+        measure.loop_transconductance(1.0, float("nan"), 100.0)
+
+
+def test_doublet_zero_of_known_lag():
+    freq = np.logspace(3, 8, 251)
+    loop = lag_doublet(freq, pole=30e3)
+    # the zero of gain 4 over a pole at 30 kHz sits at 120 kHz, and twice the pole puts it at 240 kHz
+    assert measure.doublet_zero(freq, loop, 3e6) == pytest.approx(120e3, rel=0.02)
+    assert measure.doublet_zero(freq, lag_doublet(freq, pole=60e3), 3e6) == pytest.approx(240e3, rel=0.02)
+    # a node capacitance that takes over above the band moves it little
+    curve = np.abs(loop) + 0.04e-3 * freq / 20e6
+    assert measure.doublet_zero(freq, curve, 3e6) == pytest.approx(120e3, rel=0.1)
+
+
+def test_doublet_zero_needs_a_doublet():
+    freq = np.logspace(3, 8, 251)
+    with pytest.raises(MeasurementError, match="3 dB"):
+        measure.doublet_zero(freq, np.full(freq.size, 1e-4), 1e6)
+    with pytest.raises(MeasurementError, match="three points"):
+        measure.doublet_zero(freq, np.abs(lag_doublet(freq)), 1.05e3)
