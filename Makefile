@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-BENCHES := response psrr hd3 wakeup pd loops noise model
+BENCHES := response psrr hd3 wakeup codestep pd loops noise model
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LAYOUT := $(wildcard layout/*.py)

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from devices import box, centre_x, centre_y, hline, layer, mos, mos_width, place, ring, snap, stretch, via_stack, vline, write_block  # noqa: E402
 
 CELL = "nbq_tune"
-PORTS = ["itune", "vcm", "vbn", "vtune", "pd", "vdd", "vss"]
+PORTS = ["itune", "vcm", "vbn", "vbc", "vtune", "pd", "vdd", "vss"]
 
 RING = 0.41
 CLEAR = 0.6          # diffusion to ring and between islands
@@ -15,6 +15,7 @@ LINE = 0.3           # met2 riser
 TRACK = 0.4          # met1 bus
 PIN = 0.6
 PIN_HEIGHT = 1.2
+PIN_SPACE = 0.35     # between pins of two nets, which the core drops straight down
 
 # Resistor marker (poly.rs), not in the shared layer table
 POLY_RESISTOR = (66, 13)
@@ -72,13 +73,13 @@ def draw(layout):
 
     # DEVICES
     tail, tail_terms = mos(layout, "nfet_01v8", 15, 4, 4, dummies=True)
-    sink, sink_terms = mos(layout, "nfet_01v8", 10, 4, 2, dummies=True)
+    sink, sink_terms = mos(layout, "nfet_01v8", 5, 2, 2, dummies=True)
     replica, replica_terms = mos(layout, "nfet_01v8_lvt", 3, 1, 2)
     dummy, dummy_terms = mos(layout, "nfet_01v8_lvt", 3, 1, 1)
     degeneration, degeneration_terms = mos(layout, "nfet_01v8_lvt", 1.5, 4, 1)
     switch, switch_terms = mos(layout, "nfet_01v8", 1, 0.15, 1)
     tail_width = mos_width(4, 6)
-    sink_width = mos_width(4, 4)
+    sink_width = mos_width(2, 4)
     replica_width = mos_width(1, 2)
     dummy_width = mos_width(1, 1)
     degeneration_width = mos_width(4, 1)
@@ -94,9 +95,10 @@ def draw(layout):
     tail_bottom = snap(xs_y + TRACK / 2 + CLEAR)
     tail_top = snap(tail_bottom + 15)
     sink_left = snap(row_left + tail_width + CLEAR)
-    ring_right = snap(sink_left + sink_width + CLEAR)
+    # The vbc riser passes between the sink and the vbn riser on the ring's right side.
+    ring_right = snap(sink_left + sink_width + LINE + PIN_SPACE + PIN)
     ring_top = snap(tail_top + 1.0)
-    vss_y = snap(tail_bottom + 10)
+    vss_y = snap(tail_bottom + 2.5)
     resistor_y = snap(row_bottom + 1.5)
 
     p_ring, p_sides = ring(layout, "p", ring_left, ring_bottom, ring_right, ring_top)
@@ -105,9 +107,9 @@ def draw(layout):
 
     # TAILS
     tail_trans = place(cell, tail, row_left, tail_bottom)
-    sink_trans = place(cell, sink, sink_left, tail_top - 10)
+    sink_trans = place(cell, sink, sink_left, tail_bottom)
     tails = [moved(tail_trans, tail_terms), moved(sink_trans, sink_terms)]
-    box(cell, "nsdm", row_left + tail_width, tail_top - 10.125, sink_left, tail_top + 0.125)
+    box(cell, "nsdm", row_left + tail_width, tail_bottom - 0.125, sink_left, tail_bottom + 5.125)
     tail_gates = [terms["gate"][0] for terms in tails]
     tail_drains = [stripe for terms in tails for stripe in terms["drain"]]
     tail_sources = [stripe for terms in tails for stripe in terms["source"] + terms["dummy"]]
@@ -164,13 +166,15 @@ def draw(layout):
         stretch(cell, stripe, xs_y + TRACK / 2)
     hline(cell, "met1", min(s.left for s in xs_stripes), max(s.right for s in xs_stripes), xs_y)
 
-    # VBN
-    first_gate, second_gate = tail_gates
-    box(cell, "met1", first_gate.left, first_gate.bottom, second_gate.right, first_gate.top)
-    vbn_pad = gate_via(cell, second_gate, second_gate.right - 0.25)
+    # VBN AND VBC
+    # Each gate runs right on met2 and drops to its pin, vbn on the ring's right side.
+    tail_gate, sink_gate = tail_gates
     pin_x["vbn"] = snap(centre_x(ring_right_side))
-    hline(cell, "met2", vbn_pad.left, pin_x["vbn"] + LINE / 2, centre_y(vbn_pad), LINE)
-    vline(cell, "met2", pin_x["vbn"], 0, centre_y(vbn_pad) + LINE / 2)
+    pin_x["vbc"] = snap(pin_x["vbn"] - PIN - PIN_SPACE)
+    for name, gate in (("vbn", tail_gate), ("vbc", sink_gate)):
+        pad = gate_via(cell, gate, gate.right - 0.25)
+        hline(cell, "met2", pad.left, pin_x[name] + LINE / 2, centre_y(pad), LINE)
+        vline(cell, "met2", pin_x[name], 0, centre_y(pad) + LINE / 2)
 
     # VCM AND VDD
     mr_gate = mr["gate"][0]

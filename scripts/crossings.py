@@ -7,7 +7,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "build" / "crossings.toml"
 OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.md"
-BENCHES = ["response", "psrr", "hd3", "wakeup", "loops", "pd", "noise", "model"]
+BENCHES = ["response", "psrr", "hd3", "wakeup", "codestep", "loops", "pd", "noise", "model"]
+SAMPLED = ("psrr", "wakeup")
 
 # CROSSINGS
 # name, process, vdd, temperature, passives
@@ -50,7 +51,7 @@ def simulate(bench, corner, extra):
 
 def main():
     corners = write_config()
-    runs = [(bench, corner, ["--samples", "20"] if bench == "psrr" else []) for corner in corners for bench in BENCHES]
+    runs = [(bench, corner, ["--samples", "20"] if bench in SAMPLED else []) for corner in corners for bench in BENCHES]
     runs += EXTRA
     table = ["| Crossing | Bench | Figures | Rows not met |", "|---|---|---|---|"]
     commands = []
@@ -66,8 +67,8 @@ def main():
 
 This file is written by scripts/crossings.py (`make crossings`) and is not edited by hand. Each bench ran once, with
 the core, bias and tune extracted from their layouts, at each crossing of process, supply, temperature and passives
-that the specification's ranges allow and that the five sign-off corners leave out. psrr ran with its 20 mismatch
-samples. The last column copies what `signoff sim` said of each row of signoff/biquad.toml that was not met there.
+that the specification's ranges allow and that the five sign-off corners leave out. psrr and wakeup ran with their 20
+mismatch samples, so that wake_cm_mismatch is judged at every crossing. The last column copies what `signoff sim` said of each row of signoff/biquad.toml that was not met there.
 `signoff sim` prints every row at every crossing, so rows that the specification holds at one corner only (idd at tt,
 the node losses at tt) are printed there too, for information.
 
