@@ -13,9 +13,13 @@ xmdn hold vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=3
 * LATCH
 * Once hold falls it is held low, so a code step that lets the vbc reference outrun vbn cannot
 * close the clamps again. Only pd opens the latch, and pdb then sets hold high without a fight.
+* The stack's last device takes its strength from vbn, so that with no tail current (supply coming up
+* with pd low, or a reference that arrives late) the latch cannot hold off the clamps. It sinks about
+* I(code), against a reference that can outrun the tails by about 0.6 I(code) at a step from 0 to 31.
 xmset hold pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xml1 hold holdb latch vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xml2 latch pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xml2 latch pdb stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xml3 stack vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * GATE DRIVE
 * two inverters switch both halves of each gate rail to rail at one instant

@@ -41,6 +41,11 @@ xmg2 cmc vcm gt vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.3
 * The tail gate follows vbc through about 0.5 us, so that the mirror keeps up as the stage wakes.
 xrg vbc gtail vss sky130_fd_pr__res_high_po_0p35 l=600
 xmgt gt gtail vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* A code step moves gt, which kicks lag through xmg1's gate capacitance and leaves the slow loop a
+* false error of about 1.5 mV. gtail moves the other way at the same pace, and 80 fF from it to lag
+* returns most of the charge. Without it the output took 1.3 to 1.7 us to settle after a step from 0
+* to 31, and with 0.1 pF the step back to 0 was overcorrected.
+xcc lag gtail sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
 xmgd mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 xmgo cmc mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
