@@ -92,6 +92,21 @@ def core_node(path):
     return "xdut.xcore." + (path.replace(".", "_") if flat else path)
 
 
+def tail_current_vectors():
+    """Drain-current vectors of Gm1's first tail, whose fingers a flat extraction numbers anew."""
+    text, flat = core_subcircuit()
+    if not flat:
+        return ["@m.xdut.xcore.xgm1.xmt1.msky130_fd_pr__nfet_01v8[id]"]
+    names = []
+    for line in text.lower().splitlines():
+        fields = line.split()
+        if len(fields) > 5 and "sky130_fd_pr__nfet_01v8" in fields[5] and fields[2] == "vbn" and "xgm1_sp" in fields[1:4:2]:
+            names.append(f"@m.xdut.xcore.{fields[0]}.msky130_fd_pr__nfet_01v8[id]")
+    if not names:
+        raise SimulationError("the extracted core has no tail on vbn at xgm1_sp")
+    return names
+
+
 def write_deck(name, body, netlist=None):
     header, simulated, folder = signoff_files()
     netlist = netlist or simulated
