@@ -106,6 +106,7 @@ def draw(layout):
     p_delay_inverter, p_delay_inverter_terms = mos(layout, "pfet_01v8", 1, 0.15, 1)
     n_capacitor, n_capacitor_terms = mos(layout, "nfet_01v8", 10, 12, 1)
     n_latch, n_latch_terms = mos(layout, "nfet_01v8", 1, 0.5, 1)
+    n_sink, n_sink_terms = mos(layout, "nfet_01v8", 15, 1, 1)
     p_set, p_set_terms = mos(layout, "pfet_01v8", 1, 0.15, 1)
     n_reference, n_reference_terms = mos(layout, "nfet_01v8", 5, 2, 1)
     n_detect, n_detect_terms = mos(layout, "nfet_01v8", 15, 4, 1)
@@ -121,6 +122,7 @@ def draw(layout):
     # the first inverter, the latch with the set device, and the release detector.
     # NMOS gates face up and PMOS gates face down, towards the channel between the rings.
     # The delay of the lag reset sits above the rings, its resistor at the right over the full height.
+    # The latch's vbn sink stands in its own p ring above the delay, reached on met3.
     ring_left = snap(0.18 + RING)
     p_gate_x = snap(ring_left + CLEAR + short + ISLAND)
     gate_x = snap(p_gate_x + GATE_LENGTH + 0.29)
@@ -220,7 +222,6 @@ def draw(layout):
     # SUPPLIES
     for device in (inverter2_n, inverter1_n):
         stretch(cell, device["source"][0], vss_rail.top)
-    stretch(cell, stack_foot["drain"][0], vss_rail.top)
     stretch(cell, reference_n["source"][0], vss_rail.top)
     detect_source = detector_n["source"][0]
     box(cell, "met1", detect_source.left, vss_rail.top, detect_source.right, detect_source.top)
@@ -316,6 +317,11 @@ def draw(layout):
     gate_via(cell, set_p["gate"][0], pdb_x)
     vline(cell, "met2", pdb_x, 0, centre_y(set_p["gate"][0]))
     ports["pdb"] = pdb_x
+    # The stack node leaves the lower latch device on met3, in the gap before the reference device.
+    stack_stripe = stack_foot["drain"][0]
+    stack_x = snap(stack_stripe.right + 0.175)
+    box(cell, "met1", stack_stripe.left, stack_stripe.bottom, stack_x + 0.15, stack_stripe.top)
+    via_stack(cell, "met1", "met3", stack_x - 0.15, stack_stripe.bottom, stack_x + 0.15, stack_stripe.top)
 
     # RELEASE DETECTOR
     # Lower row vdd|H|vdd|M|vdd|H|vdd and upper row vdd|M|vdd|H|vdd|M, which puts the five diode
@@ -466,6 +472,34 @@ def draw(layout):
     for y in riser_ends:
         via_stack(cell, "met1", "met2", vss_riser_x - 0.15, y - 0.3, vss_riser_x + 0.15, y + 0.3)
     vline(cell, "met2", vss_riser_x, riser_ends[0], riser_ends[1])
+
+    # LATCH SINK
+    # The sink's left stripe, on stack, sits right over the stack riser, and its right stripe
+    # ties to its ring. Its p ring hangs on the delay's p ring through met1 across the gap.
+    sink_x = snap(stack_x - STRIPE_LINE / 2 - 0.015)
+    sink_ring_bottom = snap(delay_p_sides[1].top + RING_GAP + RING)
+    sink_bottom = snap(sink_ring_bottom + CLEAR)
+    sink_ring_top = snap(sink_bottom + n_sink_terms["gate"][0].top + 0.04 + CLEAR)
+    sink_ring, sink_sides = ring(layout, "p", snap(sink_x - CLEAR), sink_ring_bottom,
+                                 snap(sink_x + mos_width(1, 1) + CLEAR), sink_ring_top)
+    place(cell, sink_ring, 0, 0)
+    bridge = sink_sides[0]
+    box(cell, "met1", bridge.left, delay_p_sides[1].bottom, bridge.right, bridge.top)
+    box(cell, "psdm", bridge.left - 0.125, delay_p_sides[1].top, bridge.right + 0.125, bridge.bottom)
+    sink = moved(place(cell, n_sink, sink_x, sink_bottom), n_sink_terms)
+    sink_stack, sink_vss = sink["source"][0], sink["drain"][0]
+    stretch(cell, sink_vss, sink_sides[0].top)
+    via_stack(cell, "met1", "met3", sink_stack.left, sink_stack.bottom, sink_stack.right, snap(sink_stack.bottom + 1.0))
+    vline(cell, "met3", stack_x, centre_y(stack_stripe), snap(sink_stack.bottom + 0.5), 0.4)
+
+    # vbn reaches the sink's gate on met3 from the detector's gate, up between the delay and the resistor.
+    sink_gate = sink["gate"][0]
+    via_stack(cell, "met1", "met3", sink_gate.left, sink_gate.bottom, sink_gate.right, sink_gate.top)
+    via_stack(cell, "met2", "met3", detect_gate.left, centre_y(detect_gate) - 0.5, detect_gate.right, centre_y(detect_gate) + 0.5)
+    vbn_run_x = snap(sink_sides[3].right + 3.0)
+    hline(cell, "met3", vbn_run_x - 0.2, vbn_x, centre_y(detect_gate))
+    vline(cell, "met3", vbn_run_x, centre_y(detect_gate), centre_y(sink_gate), 0.4)
+    hline(cell, "met3", centre_x(sink_gate), vbn_run_x + 0.2, centre_y(sink_gate))
 
     # PINS
     for name in ("a", "b", "vcm"):

@@ -266,6 +266,37 @@ def lag_capacitor(cell, x0, y0, tab):
     return plate
 
 
+# COUPLING CAPACITOR
+COUPLING_CAP_SIDE = 6.3
+
+
+def coupling_capacitor(cell, x0, y0, lag_x, gate_y):
+    """xcc over the gain stage's tail, capm on lag and its met3 plate on gtail.
+
+    A via3 row runs along the top edge of the capm under a met4 strip, which reaches the lag tab at
+    lag_x. The plate leaves by its right edge to a via stack on the tail's gate strap at gate_y.
+    Returns the lower y of the met4 strip, where the lag tab must begin.
+    """
+    side = COUPLING_CAP_SIDE
+    box(cell, "capm", x0, y0, x0 + side, y0 + side)
+    plate = db.DBox(x0 - 0.14, y0 - 0.14, x0 + side + 0.14, y0 + side + 0.14)
+    box(cell, "met3", plate.left, plate.bottom, plate.right, plate.top)
+
+    top = y0 + side
+    x = x0 + 0.14
+    while x + 0.2 <= x0 + side - 0.14 + 1e-6:
+        box(cell, "via3", x, top - 0.34, x + 0.2, top - 0.14)
+        x = grid(x + 0.4)
+    box(cell, "met4", x0 + 0.075, top - 0.405, lag_x + 0.2, top - 0.075)
+
+    # gtail landing
+    landing_x = grid(plate.right + 0.3)
+    via1(cell, landing_x, gate_y)
+    via2(cell, landing_x, gate_y)
+    box(cell, "met3", plate.right - 0.1, gate_y - 0.165, landing_x + 0.165, gate_y + 0.165)
+    return top - 0.405
+
+
 # MOS ROWS
 UNIT_PITCH = 2.2
 RING_WIDTH = 0.41
@@ -590,6 +621,8 @@ GAIN_ORIGIN = (20.02, 8.71)
 ARRAY_Y = 16.81
 MIM_ORIGIN = (4.8, 0.2)
 LAG_CAP_ORIGIN = (4.8, 19.05)
+# over the tail, 1.34 um of capm clearance below the vbc track and left of the lag line on met3
+COUPLING_CAP_ORIGIN = (46.8, 9.6)
 PIN_WIDTH = 0.6
 PIN_HEIGHT = 1.0
 PIN_X = {"outp": 0.55, "vcm": 2.45, "vbc": 3.4, "vss": 5.0, "vdd": 21.0, "lag": 63.6}
@@ -670,9 +703,12 @@ def draw(layout):
     box(cell, "met2", pad.left, pad.bottom, pad.right, pad.top)
     met2_wire(cell, nx, ny, pad.center().x, ny)
 
-    # LAG CAPACITOR
+    # LAG AND COUPLING CAPACITORS
+    # The lag capacitor's met4 tab runs down past the lag landing to the coupling capacitor's strip.
     lag_x = resistor["lag"][0]
-    cap = lag_capacitor(cell, *LAG_CAP_ORIGIN, (lag_x, LAG_VIA3_Y - 0.165))
+    tail_gate_y = centre(gain["tail_gate"])[1]
+    strip_bottom = coupling_capacitor(cell, *COUPLING_CAP_ORIGIN, lag_x, tail_gate_y)
+    cap = lag_capacitor(cell, *LAG_CAP_ORIGIN, (lag_x, min(strip_bottom, LAG_VIA3_Y - 0.165)))
 
     # VCM
     # The pin rises along the left edge to a neck of the lag capacitor's plate, which the gain pair
