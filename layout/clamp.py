@@ -20,6 +20,7 @@ PIN = 0.6
 PIN_HEIGHT = 1.2
 GATE_REACH = 0.35    # gate via centre beyond the diffusion edge
 GATE_LENGTH = 0.35   # lvt transmission gates, which conduct at 0.9 V at ss_cold
+DELAY_LENGTH = 0.5   # delay inverters, long for low leakage in power-down
 MIRROR_FINGER = 2.0
 MIRROR_LENGTH = 2.0
 ROW_GAP = 0.5        # between the two mirror rows, which holds their vdd bar
@@ -102,8 +103,8 @@ def draw(layout):
     p_inverter2, p_inverter2_terms = mos(layout, "pfet_01v8", 2, 0.15, 1)
     n_inverter1, n_inverter1_terms = mos(layout, "nfet_01v8", 0.5, 0.15, 1)
     p_inverter1, p_inverter1_terms = mos(layout, "pfet_01v8", 1, 0.15, 1)
-    n_delay_inverter, n_delay_inverter_terms = mos(layout, "nfet_01v8", 0.5, 0.15, 1)
-    p_delay_inverter, p_delay_inverter_terms = mos(layout, "pfet_01v8", 1, 0.15, 1)
+    n_delay_inverter, n_delay_inverter_terms = mos(layout, "nfet_01v8", 0.5, DELAY_LENGTH, 1)
+    p_delay_inverter, p_delay_inverter_terms = mos(layout, "pfet_01v8", 1, DELAY_LENGTH, 1)
     n_capacitor, n_capacitor_terms = mos(layout, "nfet_01v8", 10, 12, 1)
     n_latch, n_latch_terms = mos(layout, "nfet_01v8", 1, 0.5, 1)
     n_sink, n_sink_terms = mos(layout, "nfet_01v8", 15, 1, 1)
@@ -388,11 +389,11 @@ def draw(layout):
     # up into resetb and reset. The inverters' PMOS sit in a small n ring on the rows' n ring, their
     # NMOS and the capacitor in a p ring above it, all gates facing a channel between the two rings.
     base = n_sides[1].top
-    inverter_width = mos_width(0.15, 1)
+    inverter_width = mos_width(DELAY_LENGTH, 1)
     delay_n_bottom = snap(base + RING_GAP + RING)
     delay_p_row = snap(delay_n_bottom + CLEAR)
     inverter3_x = snap(ring_left + 0.3 + GATE_REACH + 0.16)   # input via 0.3 inside the rings
-    inverter4_x = snap(inverter3_x + 2.0)
+    inverter4_x = snap(inverter3_x + 2.0 + DELAY_LENGTH - 0.15)
     delay_n_right = snap(inverter4_x + inverter_width + CLEAR)
     delay_n_top = snap(delay_p_row + 1 + 0.49 + 0.35)
     reset_y = snap(delay_n_top + RING + 0.6)

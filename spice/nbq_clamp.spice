@@ -39,13 +39,14 @@ xpb b holdb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 
 * LAG RESET
 * The CMFB's lag capacitor is shorted while the node is clamped and for about 0.5 us after release,
 * so that its gain stage starts from zero once the tails have settled, whatever the vcm pin did under
-* the clamp current. Started at release, it integrated the tails' last 20% and overshot.
+* the clamp current. Started at release, it integrated the tails' last 20% and overshot. The delay's
+* inverters are 0.5 um long, since at 0.15 um they leaked about 26 nA each at ff_hot in power-down.
 xrd on delayed vss sky130_fd_pr__res_high_po_0p35 l=600
 xcd vss delayed vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xi3n resetb delayed vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xi3p resetb delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi4n reset resetb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xi4p reset resetb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi3n resetb delayed vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi3p resetb delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi4n reset resetb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi4p reset resetb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnl lag reset vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpl lag resetb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends nbq_clamp
