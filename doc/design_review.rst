@@ -307,13 +307,14 @@ and tune (the same run as the README's table).
        tails do. The settled output common mode moves from 0.3 mV at 1.62 V
        to 7.4 mV at 1.98 V (ff_hot, code 13), over the plan's 5 mV budget.
      - Medium
-     - Open. The specification's 10 mV holds at every corner (6.41 mV at
-       worst, ff_hot). A lvt cascode on vbn put the copy in triode (24 mV at
-       tt, schematic), and a replica cascode at vcm has no headroom at
-       ss_cold and code 31, where vbp sits at 0.325 V. The weak common-mode
-       loop behind it also sets wake_cm_mismatch (doc/failures/wake_cm_mismatch.md).
-     - Row wake_cm at every corner. Row wake_cm_mismatch stands in
-       signoff/pending.
+     - Closed by the common-mode gain stage (R33). Before it the
+       specification's 10 mV held at every corner (6.35 mV at worst,
+       ff_hot). A lvt cascode on vbn put the copy in triode (24 mV at tt,
+       schematic), and a replica cascode at vcm has no headroom at ss_cold
+       and code 31, where vbp sits at 0.325 V. The weak common-mode loop
+       behind it also set wake_cm_mismatch (doc/failures/wake_cm_mismatch.md).
+     - Row wake_cm at every corner and the project row
+       wake_cm_high_supply (1.68 mV at ff_hot against 5 mV).
    * - R23
      - The bias and tune schematics had lost their wire-load estimates, and
        the junction areas of the four-finger devices were those of two
@@ -398,3 +399,184 @@ ff_hot at more amplitudes.
        reads 6.35 mV.
      - Row wake_cm, and the corner tables.
 
+
+Review of the common-mode loops and the clamp release
+-----------------------------------------------------
+
+R29 to R32 come from a review of the signed-off macro and R33 from the review
+of the plan beyond the specification, both entered here under the project's
+numbers. R34 to R36 come from one reviewer who had no part in the gain stage,
+the latch or the delayed lag reset, who read the specification, the plan and
+the changed schematics and ran the schematic benches and cases of their own
+(pd before the reference, supply ramps, pd pulses, code steps). R37 to R43
+came up while the change was built. Unless a case says otherwise, its figures
+come from the ``signoff run`` of signoff/biquad.toml named in the README, on
+the extracted core, bias and tune.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - A large code step closed the clamps while pd was low. At ff_cold with
+       100 mV held, code 0 to 31 let the vbc reference outrun vbn, clamp A's
+       gate sat above vdd/2 for about 0.1 µs and the output needed 0.92 µs
+       to recover.
+     - Medium
+     - The release latches. Once hold falls, xml1 to xml3 hold it low until
+       pd, and pdb cuts the latch so that xmset sets hold without a fight.
+       With the latch taken out of a schematic copy, the code-step bench read
+       the clamp gate at 100.9% of vdd at ff_cold and 101.6% at ss_hot.
+     - Project rows code_step_clamp (clamp gate at most 0.0044% of vdd, ff_hot,
+       against 25%) and code_step_settle (0.42 to 0.60 µs after the step from
+       0 to 31, against 1.5 µs), bench codestep at every corner.
+   * - R30
+     - The detector's xmdr and xmdn and the tune replica's xmrti did not
+       share the finger of the diode they copy, and no bench printed the
+       detector's ratio.
+     - Low
+     - xmdr is one 5 µm finger of the vbc diode, xmdn one 15 µm finger of
+       the vbn diode, the PMOS mirror scales them 6:5 in 2 µm fingers, and
+       xmrti is two fingers of the vbc diode (a new vbc port on nbq_tune).
+     - The wakeup bench prints release_tail_pct, Gm1's tail current at the
+       clamp release over its settled value: 90.7% to 94.5% over the seven
+       corners.
+   * - R31
+     - The node losses left the plan's band away from tt (8.63% and 9.08% of
+       Gm on node A at ss_hot and ff_hot_low_supply) and only tt was
+       printed.
+     - Low
+     - The model bench prints both losses at every corner. Node A spans
+       7.46% to 9.01% (tt 7.56%) and node B 3.72% to 4.80% (tt 4.01%), so
+       both stay within ±1.5% of their tt value. Node A is over the 8%
+       budget at ss_hot, ff_hot_low_supply and ss_cold_passives_low, which
+       the budget does not hold.
+     - Rows loss_a and loss_b at tt. The spread is written in the README and
+       the datasheet.
+   * - R32
+     - R22 gave 6.41 mV where the run read 6.35 mV, and the datasheet's
+       "three codes to spare at ss_hot" did not say what it meant.
+     - Low
+     - Both corrected. The datasheet gives the codes that each corner leaves
+       at the ends of the range.
+     - This document and the datasheet.
+   * - R33
+     - A larger steered share triples the common-mode loop's gain at every
+       frequency and leaves loop B near 45° to 50°, while the diode-loaded
+       error pair alone holds the load mirrors' mismatch to 14.7 mV in 20
+       samples at tt.
+     - Medium
+     - Each CMFB has a gain stage ahead of its diode, a pair with a mirror
+       load that sees the sense node through a lag filter (1.3 MΩ and
+       4.8 pF returned to vcm). The DC gain is about 4.9 and the doublet's
+       zero lies at 94 to 165 kHz over the corners, so the crossovers and
+       margins hold.
+     - Project row loop_gm (0.182 µA/mV on node B at tt, the weaker loop),
+       row cm_pm (69.0° at worst), wake_cm_mismatch (4.17 mV worst of 20)
+       and the project row wake_cm_high_supply (1.68 mV at ff_hot against
+       5 mV).
+   * - R34
+     - If pd falls before the reference arrives, the 10 MΩ beside the
+       reference source brings the bias up to about 1%, the detector sees its
+       80% point and the latch sets 24 to 34 µs later. When the reference
+       comes, the clamps can no longer close, and the output common mode
+       peaked at 109 to 125 mV and node A at 163 to 202 mV (reviewer's
+       case, schematic, without xml3).
+     - Medium
+     - The datasheet requires the reference current before pd falls. xml3
+       takes the latch's strength from vbn, which narrows the case (the
+       reviewer read 88 to 95 mV on the outputs and up to 190 mV on node A
+       with it), but does not remove it.
+     - Datasheet, pins. This order of the pins is not a bench case.
+   * - R35
+     - With the supply ramped in 1 µs and pd low, hold started at 0 V and
+       the latch set at once, so neither the clamps nor the lag reset acted.
+       The output common mode reached 1.07 to 1.12 V.
+     - Low
+     - xml3 (w = 15, l = 1, gate on vbn) in the latch stack, so that the
+       latch cannot hold with no tail current. With it hold rose to vdd, the
+       output common mode peaked at 0.933 V at tt and 0.955 V at ss_hot, and
+       the output settled 1.57 µs (tt) and 4.16 µs (ss_hot) after the ramp
+       (a batch run of the wakeup deck on the schematic).
+     - No row. A supply ramp with pd low is not a bench case.
+   * - R36
+     - No bench stepped the code with pd low, so taking the latch out failed
+       no row, and signoff/pending still called wake_cm_mismatch out of reach.
+     - Low
+     - The codestep bench (R29), and the pending list is empty. The plan's
+       block table is the plan's own. The README and the datasheet give the
+       ports as built.
+     - Rows code_step_clamp and code_step_settle.
+   * - R37
+     - The first gain stage, its lag capacitor on vss and nothing reset, lifted
+       the clamped common mode by 108 mV, because the clamp current lifts the
+       vcm pin that the gain stage compares with
+       (doc/failures/gain_stage_vcm_pin.md).
+     - High
+     - The lag capacitor is returned to vcm, and each clamp shorts its CMFB's
+       lag capacitor while clamped.
+     - Project row wake_excursion (53.5 mV at worst, ss_hot).
+   * - R38
+     - The gain stage's mirror turned on after its vcm-side device, and the
+       clamped common mode rose to 57 mV against 33 mV before the gain stage
+       (doc/failures/gain_stage_start.md).
+     - Medium
+     - The tail gate follows vbc through 0.65 MΩ.
+     - Row wake_excursion.
+   * - R39
+     - Opened at release, the gain stage integrated the tails' last 20% and
+       overshot, so the output settled in 4.29 µs at ss_hot
+       (doc/failures/gain_stage_windup.md).
+     - High
+     - The lag reset opens about 0.5 µs after the clamps, and the mirror runs
+       at the CMFB diode's current density.
+     - Row wake_settle (1.64 to 2.46 µs).
+   * - R40
+     - A code step from 0 to 31 kicked the lag node through xmg1's gate
+       capacitance, and the output took 1.28 to 1.71 µs to settle
+       (doc/failures/gain_stage_kick.md).
+     - High
+     - 80 fF from the tail gate to the lag node returns the charge.
+     - Project row code_step_settle.
+   * - R41
+     - With a gain of four the loop transconductance read 0.143 µA/mV, since
+       the error pair gives 0.036 µA/mV and not the 0.05 µA/mV that the plan
+       assumed, and the zero sat at 172 to 191 kHz
+       (doc/failures/loop_transconductance_short.md).
+     - Medium
+     - The gain stage's tail is 4/3 I(code) and the lag capacitor 4.8 pF.
+       The supply current at tt rose from 161 µA to 191.9 µA.
+     - Rows loop_gm and idd (191.9 µA against 200 µA).
+   * - R42
+     - The delay's minimum-length inverters raised the power-down current at
+       ff_hot from 158 nA to 263 nA (doc/failures/delay_inverter_leakage.md).
+     - Low
+     - The delay inverters are 0.5 µm long.
+     - Rows ipd (158.2 nA) and ipd_total (159.2 nA).
+   * - R43
+     - The supply rejection with mismatch fell. At tt the worst of 20 samples
+       reads 47.7 dB and the median 55.5 dB, against 53.1 dB and 58.8 dB
+       before the gain stage, and at ss_cold_passives_low the worst reads
+       44.8 dB against 50.3 dB. The stretch figure at 1 MHz is missed in one
+       sample (49.6 dB). The worst samples dip between 100 and 500 kHz, where
+       the common-mode loop has the least gain, since the lag filter loads
+       the sense node there. The same samples on the schematic read 51.8 dB
+       before and after the change, and a lag resistor twice as long did
+       not help on the schematic.
+     - Medium
+     - Open. The specification's 40 dB holds with 7.7 dB to spare at tt and
+       4.8 dB at the crossing.
+     - Rows psrr and psrr_crossing, 20 samples each; stretch row psrr_1meg.
+
+The reviewer also checked and found to hold: the gain stage's headroom at
+ss_cold and code 31 (xmg1 keeps 88 mV against a VDSAT of 53 mV), the lag
+reset switch (41 µS at ss_cold, about 63 ns on the lag capacitor), pd pulses
+from 2 ns to 1 µs, slow pd edges of 1 and 5 µs, a 1.8 V overdrive and a
+0.5 V input common-mode shift, supply steps within the range, and xmrti's
+current (5.5% under I/3 at ss_cold and code 31, about 1 mV on the replica
+source).

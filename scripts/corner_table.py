@@ -30,6 +30,10 @@ WAKEUP_AND_LOOPS = [
     ("loops", "pm_b_code0_deg", "Loop B margin, code 0 (°)", "{:.1f}"),
     ("loops", "pm_b_code31_deg", "Loop B margin, code 31 (°)", "{:.1f}"),
     ("loops", "ugf_a_code31_mhz", "Loop A crossover, code 31 (MHz)", "{:.1f}"),
+    ("loops", "loop_gm_b_ua_mv", "Loop B transconductance (µA/mV)", "{:.3f}"),
+    ("loops", "zero_b_khz", "Loop B zero (kHz)", "{:.0f}"),
+    ("codestep", "settle_up_us", "Code step 0 to 31 (µs)", "{:.2f}"),
+    ("codestep", "settle_down_us", "Code step 31 to 0 (µs)", "{:.2f}"),
 ]
 MODEL = [
     ("model", "code", "Code", "{:.0f}"),

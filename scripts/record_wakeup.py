@@ -48,7 +48,7 @@ def final_value(time, v, start):
 def read_wakeup(run):
     """Time, differential and common mode of a run's wakeup.txt, checked against the figures the run printed."""
     path = run.files / "wakeup.txt"
-    time, (differential, common, _, _) = measure.read_table(path, 4)
+    time, (differential, common, _, _, _) = measure.read_table(path, 5)
     settle_us = measure.settling_time(time, differential, bench.RELEASE, SETTLE_BAND) * 1e6
     error_mv = measure.common_mode_error(time, common, bench.RELEASE + bench.WINDOW, COMMON_MODE) * 1e3
     for name, value in (("settle_us", settle_us), ("cm_err_mv", error_mv)):

@@ -127,7 +127,7 @@ def test_wakeup_table_read_and_checked(tree):
     error = measure.common_mode_error(time, common, 6e-6, 0.9) * 1e3
     run = Run("wakeup", "ss_hot", figures={"settle_us": round(settle, 4), "cm_err_mv": round(error, 4)})
     zeros = np.zeros_like(time)
-    write_columns(run, "wakeup.txt", [time, differential, time, common, time, zeros, time, zeros])
+    write_columns(run, "wakeup.txt", [time, differential, time, common, time, zeros, time, zeros, time, zeros])
     read_time, read_differential, read_common = record_wakeup.read_wakeup(run)
     assert read_differential == pytest.approx(differential, abs=1e-12)
     assert record_wakeup.final_value(time, differential, 1e-6) == pytest.approx(0.097, rel=1e-4)
@@ -141,7 +141,7 @@ def test_wakeup_table_missing_and_garbled(tree):
     run = Run("wakeup", "ff_cold", figures={"settle_us": 2.6, "cm_err_mv": 5.1})
     with pytest.raises(MeasurementError, match="wakeup.txt"):
         record_wakeup.read_wakeup(run)
-    row = " 0.0e+00  1.0e-03" * 4
+    row = " 0.0e+00  1.0e-03" * 5
     place(run, "wakeup.txt", f"{row}\nWarning: timestep too small\n{row}\n")
     with pytest.raises(MeasurementError, match="wakeup.txt:2: cannot parse"):
         record_wakeup.read_wakeup(run)

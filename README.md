@@ -14,9 +14,9 @@ nunatak-biquad is the channel-select filter of a zero-IF Bluetooth Low Energy re
  iref, code4..0, pd -+-> nbq_bias (reference, DAC) --> nbq_tune (replica, vtune)
 ```
 
-Each transconductor (nbq_gm) is an nfet_01v8_lvt pair with triode degeneration between its sources and pfet_01v8 loads. The degeneration gate comes from a replica in nbq_tune, so the degeneration conductance follows the trimmed current as the pair's gm does, and Q holds while the code moves Gm. Each node pair has its own common-mode feedback (nbq_cmfb), which steers a third of each load.
+Each transconductor (nbq_gm) is an nfet_01v8_lvt pair with triode degeneration between its sources and pfet_01v8 loads. The degeneration gate comes from a replica in nbq_tune, so the degeneration conductance follows the trimmed current as the pair's gm does, and Q holds while the code moves Gm. Each node pair has its own common-mode feedback (nbq_cmfb), which steers a third of each load. A diode-loaded error pair sets the loop's crossover, and a gain stage beside it, which sees the sense node through a lag filter (1.3 MΩ and 4.8 pF returned to vcm), gives the loop about five times that gain below a zero near 120 kHz.
 
-The DAC feeds one PMOS diode, which sets the tails (vbn), the CMFB tails (vbc) and the tune current. The fixed loads are biased from a copy of one tail, so they follow the tails when the macro wakes. In power-down the mirrors are cut, vtune goes to vss, the load gates go to vdd, the iref path opens and both node pairs are clamped to vcm (nbq_clamp). Each clamp lets go once a copy of the tail current beats a reference from vbc, that is when the tails carry about 80% of their current.
+The DAC feeds one PMOS diode, which sets the tails (vbn), the CMFB tails (vbc) and the tune current. The fixed loads are biased from a copy of one tail, so they follow the tails when the macro wakes. In power-down the mirrors are cut, vtune goes to vss, the load gates go to vdd, the iref path opens and both node pairs are clamped to vcm (nbq_clamp). Each clamp lets go once a copy of the tail current beats a reference from vbc, that is when the tails carry about 80% of their current, and the release then latches until pd rises again, so that a code step cannot close the clamps. Each clamp also holds its CMFB's lag capacitor at zero until about 0.5 µs after the release, so that the gain stage starts once the tails have settled. The reference current must be present before pd falls.
 
 ## Ports
 
@@ -26,7 +26,7 @@ The DAC feeds one PMOS diode, which sets the tails (vbn), the CMFB tails (vbc) a
 | inp, inn | input | differential input, common mode 0.9 V |
 | outp, outn | output | differential output, common mode held at vcm |
 | vcm | input | common-mode reference, 0.9 V |
-| iref | input | reference current, 10 µA into the macro, cut in power-down |
+| iref | input | reference current, 10 µA into the macro, cut in power-down, present before pd falls |
 | code4 … code0 | input | cutoff trim, code4 is the MSB |
 | pd | input | power-down, high to sleep |
 
@@ -36,37 +36,45 @@ Every figure below comes from one `signoff run signoff/biquad.toml` in .ci/run o
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
-| f3db | 0.95 to 1.05 MHz | 0.985 to 1.011 MHz | ss_cold_passives_low, ff_hot | extracted |
-| ripple | 0.2 to 0.8 dB | 0.414 to 0.547 dB | ff_hot_low_supply, ss_cold | extracted |
-| response_tt | ≤ 0.5 dB | 0.107 dB | tt | extracted |
-| response | ≤ 1.0 dB | 0.251 dB | ss_cold_passives_low | extracted |
-| psrr, 20 mismatch samples | ≥ 40 dB | 53.1 dB | tt | extracted |
-| psrr_crossing (project), 20 samples | ≥ 40 dB | 50.3 dB | ss_cold_passives_low | extracted |
-| psrr_1meg (stretch) | ≥ 50 dB | 53.7 dB | tt | extracted |
-| hd3 | ≤ −40 dBc | −52.9 dBc | ff_cold | extracted |
-| wake_settle | ≤ 5 µs | 2.61 µs | ff_cold | extracted |
-| wake_cm | ≤ 10 mV | 6.35 mV | ff_hot | extracted |
-| wake_excursion (project) | ≤ 100 mV | 56.5 mV | ss_hot | extracted |
-| wake_cm_mismatch (project), 20 samples | ≤ 10 mV | 14.7 mV, missed | tt | extracted |
-| idd | ≤ 200 µA | 161 µA | tt | extracted |
+| f3db | 0.95 to 1.05 MHz | 0.990 to 1.014 MHz | ss_cold, ss_cold_passives_low | extracted |
+| ripple | 0.2 to 0.8 dB | 0.414 to 0.546 dB | ff_hot_low_supply, ss_cold | extracted |
+| response_tt | ≤ 0.5 dB | 0.074 dB | tt | extracted |
+| response | ≤ 1.0 dB | 0.300 dB | ss_cold_passives_low | extracted |
+| psrr, 20 mismatch samples | ≥ 40 dB | 47.7 dB | tt | extracted |
+| psrr_crossing (project), 20 samples | ≥ 40 dB | 44.8 dB | ss_cold_passives_low | extracted |
+| psrr_1meg (stretch) | ≥ 50 dB | 49.6 dB, missed in 1 of 20 samples | tt | extracted |
+| hd3 | ≤ −40 dBc | −52.8 dBc | ff_cold | extracted |
+| wake_settle | ≤ 5 µs | 2.46 µs | ss_cold_passives_low | extracted |
+| wake_cm | ≤ 10 mV | 1.68 mV | ff_hot | extracted |
+| wake_cm_high_supply (project) | ≤ 5 mV | 1.68 mV | ff_hot | extracted |
+| wake_excursion (project) | ≤ 100 mV | 53.5 mV | ss_hot | extracted |
+| wake_cm_mismatch (project), 20 samples | ≤ 10 mV | 4.17 mV | tt | extracted |
+| idd | ≤ 200 µA | 191.9 µA | tt | extracted |
 | ipd | ≤ 500 nA | 158 nA | ff_hot | extracted |
 | ipd_total (vdd and iref pins) | ≤ 500 nA | 159 nA | ff_hot | extracted |
-| cm_pm, codes 0 and 31 | ≥ 55° | 67.8° | ff_cold | extracted |
+| cm_pm, codes 0 and 31 | ≥ 55° | 69.0° | ff_cold | extracted |
+| loop_gm (project), trimmed code | ≥ 0.15 µA/mV | 0.182 µA/mV | tt | extracted |
+| code_step_clamp (project) | ≤ 25% of vdd | 0.0044% | ff_hot | extracted |
+| code_step_settle (project), 0 to 31 | ≤ 1.5 µs | 0.60 µs | ss_hot | extracted |
 | noise (stretch) | ≤ 250 µVrms | 265 µVrms, missed | ff_hot_low_supply | extracted |
-| loss_a (project) | ≤ 8% of Gm | 7.43% | tt | extracted |
-| loss_b (project) | ≤ 5% of Gm | 4.02% | tt | extracted |
-| model_f3db | ≤ 3% | 0.35% | ff_hot_low_supply | model against extracted |
-| model_ripple (project) | 0.2 to 0.8 dB | 0.412 to 0.546 dB | ff_hot_low_supply, ss_cold | model |
+| loss_a (project) | ≤ 8% of Gm | 7.56% | tt | extracted |
+| loss_b (project) | ≤ 5% of Gm | 4.01% | tt | extracted |
+| model_f3db | ≤ 3% | 0.48% | ff_hot_low_supply | model against extracted |
+| model_ripple (project) | 0.2 to 0.8 dB | 0.412 to 0.545 dB | ff_hot_low_supply, ss_cold | model |
 
-The same run of `signoff run signoff/core.toml` signs off the three drawn blocks with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netgen, and its row f3db at 0.986 MHz at worst (ff_cold) on the extracted netlists. Its verdict is SIGNOFF PASS. Its planted layout fault (a missing via on the degeneration gates) is caught by LVS.
+The same run of `signoff run signoff/core.toml` signs off the three drawn blocks with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netgen, and its row f3db at 0.990 MHz at worst (ss_cold) on the extracted netlists. Its verdict is SIGNOFF PASS. Its planted layout fault (a missing via on the degeneration gates) is caught by LVS.
 
-The response bench picks code 12 at tt, 12 at ss_cold, 25 at ss_hot, 4 at ff_cold, 13 at ff_hot, 13 at ff_hot_low_supply and 5 at ss_cold_passives_low. The stretch row noise is printed only and gates nothing. It reads 225 µVrms at tt, where the tails give 59% of the output noise and the loads 30%. The supply current is only held at tt. It reaches 252 µA at ss_hot with code 25.
+The response bench picks code 12 at tt, 12 at ss_cold, 26 at ss_hot, 4 at ff_cold, 12 at ff_hot, 13 at ff_hot_low_supply and 6 at ss_cold_passives_low. The stretch row noise is printed only and gates nothing. It reads 225 µVrms at tt. The stretch row psrr_1meg is missed in one of its 20 samples, and the supply rejection with mismatch is lower than before the common-mode gain stage (median 55.5 dB at tt against 58.8 dB), which doc/design_review.rst keeps open as R43. The supply current is only held at tt, where it reads 191.9 µA against 200 µA. It reaches 309 µA at ss_hot with code 26.
 
-wake_cm_mismatch is missed in 1 of 20 samples and stands in signoff/pending with three recorded attempts (doc/failures/wake_cm_mismatch.md). The specification's own row wake_cm holds at every corner. The crossings of the specification's ranges were run once outside CI on the extracted blocks (`make crossings`, doc/crossings.md). Every row of the specification is met there, hd3 at ff_cold with code 0 included (−48.2 dBc), except the stretch row noise at the hot corners. The project rows that miss there are wake_cm_mismatch (up to 22.1 mV) and the node losses and supply current, which are held at tt only. The model bench ran there too, and its cutoff stays within 0.36% of the transistors' at every crossing.
+The common-mode loops bench prints each loop's transconductance at the trimmed code and the zero of its lag doublet. Node B's loop, the weaker, reads 0.136 µA/mV (ff_cold) to 0.238 µA/mV (ss_hot) over the corners, since it follows the trimmed current, and the zeros lie between 94 kHz (ss_hot) and 165 kHz (ss_cold_passives_low). The row loop_gm holds the typical corner, where wake_cm_mismatch holds the mismatch. The code-step bench steps the code from 0 to 31 and back with pd low and 100 mV held, then one code either side of the trimmed code. The clamps stay open at every corner, and the output settles 0.42 to 0.60 µs after the step up and 1.04 to 2.02 µs after the step back to 0, which has no row.
+
+The model bench prints both node losses at every corner. Node A reads 7.46% to 9.01% of Gm (7.56% at tt) and node B 3.72% to 4.80% (4.01% at tt), both within ±1.5% of their tt value, while node A is over the 8% of the tt budget at ss_hot, ff_hot_low_supply and ss_cold_passives_low. The rows hold tt only.
+
+The crossings of the specification's ranges were run once outside CI on the extracted blocks (`make crossings`, doc/crossings.md), with the 20 mismatch samples of psrr and of the wake-up row at each. doc/crossings.md gives every figure and each row not met there.
 
 ## Model
 
-nunatak/model.py predicts the filter from the loss-aware biquad, with the zero and pole of each transconductor, the node losses, the node capacitances, the cells' third-order term, the supply currents of the mismatched cells and the noise currents of the node pairs. One command bench, benches/model.py, takes every parameter at the same corner and code. It trims the filter, holds both node pairs of the same instance where the filter puts them and measures each block there, reads the MIMs and wiring from the extracted netlist and the devices' capacitance from the core with its capacitors taken out, and writes the block records into its run folder. Then it runs the model and prints its cutoff, ripple, HD3 and noise beside the transistors'. Row model_f3db holds the distance of the two cutoffs to 3% at every corner, and the project row model_ripple holds the model's ripple to the specification's. In the run above the model's cutoff lies 0.30% to 0.35% above the transistors' at every corner and its noise within 0.05%. Outside CI its HD3 came within 1 dB of the transistors at 21 of 25 points, the misses lying in the notch of the cells' third-order term, and its supply rejection within 0.05 dB in each of 20 mismatch samples.
+nunatak/model.py predicts the filter from the loss-aware biquad, with the zero and pole of each transconductor, the node losses, the node capacitances, the cells' third-order term, the supply currents of the mismatched cells and the noise currents of the node pairs. One command bench, benches/model.py, takes every parameter at the same corner and code. It trims the filter, holds both node pairs of the same instance where the filter puts them and measures each block there, reads the MIMs and wiring from the extracted netlist and the devices' capacitance from the core with its capacitors taken out, and writes the block records into its run folder. Then it runs the model and prints its cutoff, ripple, HD3 and noise beside the transistors'. Row model_f3db holds the distance of the two cutoffs to 3% at every corner, and the project row model_ripple holds the model's ripple to the specification's. In the run above the model's cutoff lies 0.39% to 0.48% above the transistors' at every corner and its noise within 0.05%. Outside CI its HD3 came within 1 dB of the transistors at 21 of 25 points, the misses lying in the notch of the cells' third-order term, and its supply rejection within 0.05 dB in each of 20 mismatch samples.
 
 The second planted circuit fault draws each segment of the CMFB sense resistors a tenth of its length. The node losses triple, the model's ripple falls under 0.05 dB at every corner and row model_ripple fails.
 
@@ -87,20 +95,20 @@ The blocks are drawn with klayout.db by the scripts in layout/, one block a file
 
 ![nbq_core](doc/nbq_core.png)
 
-The core places the four transconductors, both CMFBs and both clamps in one row over a channel of met3 tracks, with the bias lines under a met4 shield on vss, and the capacitor array below the channel. Node A and node B run as neighbouring tracks with mirrored drops.
+The core places the four transconductors, both CMFBs and both clamps in one row over a channel of met3 tracks, with the bias lines under a met4 shield on vss, and the capacitor array below the channel. Node A and node B run as neighbouring tracks with mirrored drops. Each CMFB draws its sense, lag and soft-start resistors in one array at the poly spacing, with the lag capacitor and the bypass halves over it. The core's 0.063 mm² is over the plan's 0.06 mm² target, since the gain stages and their resistors added about 18 µm of width to each CMFB and each clamp grew to the row's height for its delay resistor.
 
 | Cell | Size | Area (signoff) | Wiring capacitance (signoff) |
 |---|---|---|---|
-| nbq_core | 423.5 µm × 135.8 µm | 57 492 µm² | 1817 fF |
+| nbq_core | 459.0 µm × 136.7 µm | 62 741 µm² | 2560 fF |
 | nbq_bias | 100.4 µm × 56.1 µm | 5 614 µm² | 429 fF |
-| nbq_tune | 46.4 µm × 23.1 µm | 1 072 µm² | 41 fF |
+| nbq_tune | 39.0 µm × 23.1 µm | 902 µm² | 38 fF |
 
-Magic extracts every MIM at its drawn width and length, because metal 4 covers each plate only over its via3 strip. The wiring adds about 4% to CA and 3% to CB (scripts/capacitance.py on build/extracted/nbq_core.spice, differential values at the typical corner, without the 1 pF bench loads).
+Magic extracts every MIM at its drawn width and length, because metal 4 covers each plate only over its via3 strip. The wiring adds about 4% to CA and 3.5% to CB (scripts/capacitance.py on build/extracted/nbq_core.spice, differential values at the typical corner, without the 1 pF bench loads).
 
 | Capacitor | Drawn MIM | Extracted MIM | Extracted wiring | Extracted sum |
 |---|---|---|---|---|
-| CA | 2.900 pF | 2.900 pF | 0.119 pF | 3.020 pF |
-| CB | 2.805 pF | 2.805 pF | 0.091 pF | 2.895 pF |
+| CA | 2.900 pF | 2.900 pF | 0.126 pF | 3.027 pF |
+| CB | 2.805 pF | 2.805 pF | 0.098 pF | 2.902 pF |
 
 ## Set-up
 

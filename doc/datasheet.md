@@ -20,7 +20,7 @@ Every figure below names its source. "Extracted" figures are transistor simulati
  iref, code4..0, pd -+-> nbq_bias (reference, DAC) --> nbq_tune (replica, vtune)
 ```
 
-The four transconductors are one cell, an nfet_01v8_lvt pair with triode degeneration between its sources and pfet_01v8 loads. The DAC sets every tail current, and the replica in nbq_tune sets the degeneration gate, so Gm follows the code while Q holds. Each node pair has its own common-mode feedback, which senses through res_high_po resistors and steers a third of each load. In power-down the mirrors are cut and both node pairs are clamped to vcm.
+The four transconductors are one cell, an nfet_01v8_lvt pair with triode degeneration between its sources and pfet_01v8 loads. The DAC sets every tail current, and the replica in nbq_tune sets the degeneration gate, so Gm follows the code while Q holds. Each node pair has its own common-mode feedback, which senses through res_high_po resistors and steers a third of each load. A gain stage beside its error pair gives each loop about five times its gain at DC and none near its crossover. In power-down the mirrors are cut and both node pairs are clamped to vcm. The clamps let go once the tails carry their current, and stay open until pd rises again.
 
 ## Pins
 
@@ -30,7 +30,7 @@ The four transconductors are one cell, an nfet_01v8_lvt pair with triode degener
 | inp, inn | input | differential input, common mode 0.9 V |
 | outp, outn | output | differential output, common mode held at vcm |
 | vcm | input | common-mode reference, 0.9 V |
-| iref | input | reference current, 10 µA into the macro, cut in power-down |
+| iref | input | reference current, 10 µA into the macro, cut in power-down. It must be present before pd falls |
 | code4 … code0 | input | cutoff trim, code4 is the MSB, CMOS levels |
 | pd | input | power-down, high to sleep, CMOS level |
 
@@ -52,19 +52,19 @@ All figures are taken in this bench (nunatak/bench.py), with the input, vcm, cod
 
 | Parameter | Specification | Worst over the corners | Corner | Source |
 |---|---|---|---|---|
-| Cutoff f3db after trim | 0.95 to 1.05 MHz | 0.985 to 1.011 MHz | ss_cold_passives_low, ff_hot | extracted |
-| Passband ripple | 0.2 to 0.8 dB | 0.414 to 0.547 dB | ff_hot_low_supply, ss_cold | extracted |
-| Deviation from the prototype to 2 MHz | ≤ 0.5 dB at tt, ≤ 1 dB | 0.107 dB at tt, 0.251 dB | ss_cold_passives_low | extracted |
-| Supply rejection, DC to 1 MHz, 20 mismatch samples | ≥ 40 dB | 53.1 dB | tt | extracted |
-| Supply rejection at 1 MHz (stretch) | ≥ 50 dB | 53.7 dB | tt | extracted |
-| HD3, 150 mV peak differential at 200 kHz | ≤ −40 dBc | −52.9 dBc | ff_cold | extracted |
-| Wake-up settling, 1% of final | ≤ 5 µs | 2.61 µs | ff_cold | extracted |
-| Wake-up common-mode error | ≤ 10 mV | 6.35 mV | ff_hot | extracted |
-| Supply current | ≤ 200 µA at tt | 161 µA | tt | extracted |
+| Cutoff f3db after trim | 0.95 to 1.05 MHz | 0.990 to 1.014 MHz | ss_cold, ss_cold_passives_low | extracted |
+| Passband ripple | 0.2 to 0.8 dB | 0.414 to 0.546 dB | ff_hot_low_supply, ss_cold | extracted |
+| Deviation from the prototype to 2 MHz | ≤ 0.5 dB at tt, ≤ 1 dB | 0.074 dB at tt, 0.300 dB | ss_cold_passives_low | extracted |
+| Supply rejection, DC to 1 MHz, 20 mismatch samples | ≥ 40 dB | 47.7 dB | tt | extracted |
+| Supply rejection at 1 MHz (stretch) | ≥ 50 dB | 49.6 dB, missed in 1 of 20 samples | tt | extracted |
+| HD3, 150 mV peak differential at 200 kHz | ≤ −40 dBc | −52.8 dBc | ff_cold | extracted |
+| Wake-up settling, 1% of final | ≤ 5 µs | 2.46 µs | ss_cold_passives_low | extracted |
+| Wake-up common-mode error | ≤ 10 mV | 1.68 mV, 4.17 mV worst of 20 samples at tt | ff_hot | extracted |
+| Supply current | ≤ 200 µA at tt | 191.9 µA | tt | extracted |
 | Power-down current | ≤ 500 nA at ff, 1.98 V, 85 °C | 158 nA | ff_hot | extracted |
-| CM loop phase margin, codes 0 and 31 | ≥ 55° | 67.8° | ff_cold | extracted |
+| CM loop phase margin, codes 0 and 31 | ≥ 55° | 69.0° | ff_cold | extracted |
 | Input noise, 10 kHz to 1 MHz (stretch) | ≤ 250 µVrms | 265 µVrms, missed | ff_hot_low_supply | extracted |
-| Model cutoff against the transistors' | ≤ 3% | 0.35% | ff_hot_low_supply | model and extracted |
+| Model cutoff against the transistors' | ≤ 3% | 0.48% | ff_hot_low_supply | model and extracted |
 
 ff_hot_low_supply (ff, 1.62 V, 85 °C, passives low) and ss_cold_passives_low (ss, 1.62 V, −20 °C, passives low) are crossings of the specification's ranges that sign-off keeps as corners beside its five.
 
@@ -86,15 +86,15 @@ Transistors, extracted layout, at the code that each bench's trim picks:
 
 Wake-up and common-mode loops, transistors, extracted layout:
 
-| Corner | Clamp release (µs) | Settling (µs) | CM error (mV) | CM excursion (mV) | Loop A margin, code 0 (°) | Loop A margin, code 31 (°) | Loop B margin, code 0 (°) | Loop B margin, code 31 (°) | Loop A crossover, code 31 (MHz) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.79 | 1.97 | 0.87 | 32.3 | 72.6 | 72.7 | 84.9 | 84.9 | 14.2 |
-| ss_cold | 0.81 | 2.32 | 0.34 | 39.9 | 75.5 | 77.7 | 85.9 | 86.4 | 12.8 |
-| ss_hot | 0.56 | 1.64 | 0.69 | 53.5 | 75.1 | 77.8 | 85.8 | 86.4 | 11.1 |
-| ff_cold | 1.13 | 2.45 | 1.37 | 26.7 | 70.4 | 69.0 | 84.1 | 83.9 | 17.2 |
-| ff_hot | 0.78 | 2.04 | 1.68 | 31.6 | 70.4 | 70.0 | 84.0 | 84.1 | 14.4 |
-| ff_hot_low_supply | 0.76 | 1.86 | 0.10 | 32.8 | 72.2 | 72.5 | 84.5 | 85.1 | 13.5 |
-| ss_cold_passives_low | 1.06 | 2.46 | 0.30 | 34.8 | 72.3 | 75.2 | 84.1 | 85.0 | 14.0 |
+| Corner | Clamp release (µs) | Settling (µs) | CM error (mV) | CM excursion (mV) | Loop A margin, code 0 (°) | Loop A margin, code 31 (°) | Loop B margin, code 0 (°) | Loop B margin, code 31 (°) | Loop A crossover, code 31 (MHz) | Loop B transconductance (µA/mV) | Loop B zero (kHz) | Code step 0 to 31 (µs) | Code step 31 to 0 (µs) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.79 | 1.97 | 0.87 | 32.3 | 72.6 | 72.7 | 84.9 | 84.9 | 14.2 | 0.182 | 113 | 0.53 | 1.17 |
+| ss_cold | 0.81 | 2.32 | 0.34 | 39.9 | 75.5 | 77.7 | 85.9 | 86.4 | 12.8 | 0.188 | 97 | 0.43 | 1.11 |
+| ss_hot | 0.56 | 1.64 | 0.69 | 53.5 | 75.1 | 77.8 | 85.8 | 86.4 | 11.1 | 0.238 | 94 | 0.60 | 1.42 |
+| ff_cold | 1.13 | 2.45 | 1.37 | 26.7 | 70.4 | 69.0 | 84.1 | 83.9 | 17.2 | 0.136 | 121 | 0.46 | 1.46 |
+| ff_hot | 0.78 | 2.04 | 1.68 | 31.6 | 70.4 | 70.0 | 84.0 | 84.1 | 14.4 | 0.168 | 129 | 0.58 | 2.02 |
+| ff_hot_low_supply | 0.76 | 1.86 | 0.10 | 32.8 | 72.2 | 72.5 | 84.5 | 85.1 | 13.5 | 0.166 | 129 | 0.53 | 1.20 |
+| ss_cold_passives_low | 1.06 | 2.46 | 0.30 | 34.8 | 72.3 | 75.2 | 84.1 | 85.0 | 14.0 | 0.143 | 129 | 0.42 | 1.04 |
 
 Model against transistors at the code of the model bench:
 
@@ -158,15 +158,21 @@ The currents come from the operating point of the model bench at each code (`mak
 
 ## Power-down and wake-up
 
-In power-down the macro draws 158 nA from vdd and 0.9 nA from the reference pin at ff, 1.98 V and 85 °C (row ipd_total, 159 nA, extracted). After pd falls, the outputs stay clamped to vcm until a copy of the tail current beats a reference from vbc. The clamps let go 0.56 µs (ss_hot) to 1.12 µs (ff_cold) after the release, and the differential output is within 1% of its final value 2.03 µs to 2.61 µs after it. The corner table above gives each corner's figures.
+In power-down the macro draws 158 nA from vdd and 0.9 nA from the reference pin at ff, 1.98 V and 85 °C (row ipd_total, 159 nA, extracted). The reference current must be present before pd falls. After pd falls, the outputs stay clamped to vcm until a copy of the tail current beats a reference from vbc. The clamps let go 0.56 µs (ss_hot) to 1.13 µs (ff_cold) after the release, when Gm1's tail carries 90.7% to 94.5% of its settled current, and the differential output is within 1% of its final value 1.64 µs to 2.46 µs after it. The corner table above gives each corner's figures. The release then latches until pd rises, so a code step in operation leaves the clamps open.
 
 ![wake-up](records/wakeup.png)
 
-The wake-up bench trims with no input, then holds 100 mV differential at the input and releases pd at 1 µs. The plot shows ff_cold, the corner that settles last (extracted, `make record-wakeup`). The common mode swings by up to 56.5 mV (ss_hot) while the loops take over and is within 10 mV of 0.9 V from the 5 µs mark on at every corner.
+The wake-up bench trims with no input, then holds 100 mV differential at the input and releases pd at 1 µs. The plot shows the corner that settles last (extracted, `make record-wakeup`). The common mode swings by up to 53.5 mV (ss_hot) while the loops take over and is within 1.7 mV of 0.9 V from the 5 µs mark on at every corner. With mismatch the settling spreads from 1.87 to 3.66 µs over the 20 samples at tt, because a sample's common-mode correction takes the slow path of the loops and moves Gm4's degeneration as it goes.
+
+If pd falls before the reference current arrives, the leakage of the reference source can bring the bias up far enough for the release to latch, and the clamps are then open when the reference comes. This order of the pins is outside the conditions above.
 
 ## Common-mode loops
 
-The loops bench breaks each CM loop at its ctl and cfb ports with a Tian probe, at codes 0 and 31, the ends of the trim range. The margins of both loops at both codes are in the second corner table above. The lowest is 67.8° (loop A at code 31, ff_cold), against the specification's 55°.
+Each CMFB has a diode-loaded error pair, which alone sets the loop's crossover, and a gain stage beside it. The gain stage is a pair with a mirror load whose output joins the CMFB's diode. It sees the sense node through a lag filter of 1.3 MΩ and 4.8 pF returned to vcm, so it adds gain at DC and none above the doublet's zero. Its tail is 4/3 I(code) and follows vbc through 0.65 MΩ, which wakes it slowly enough for its mirror. An 80 fF MIM from the tail's gate to the lag node returns the charge that a code step puts on the lag node through the pair's gate capacitance. Each clamp shorts its CMFB's lag capacitor while the node is clamped and for about 0.5 µs after the release, so the gain stage starts once the tails have settled.
+
+The loops bench breaks each CM loop at its ctl and cfb ports with a Tian probe, at codes 0 and 31, the ends of the trim range. The margins of both loops at both codes are in the second corner table above. The lowest is 69.0° (loop A at code 31, ff_cold), against the specification's 55°. At the trimmed code the bench also puts a common-mode test current into each node pair and prints the current that the loop returns per mV of common-mode error, and the doublet's zero. Node B's loop, the weaker, returns 0.182 µA/mV at tt (project row loop_gm, at least 0.15 µA/mV) and 0.136 to 0.238 µA/mV over the corners, and the zeros lie between 94 and 165 kHz.
+
+The code-step bench holds 100 mV at the input with pd low and steps the code from 0 to 31, back to 0, to the trimmed code and then one code either side of it. The clamp gates stay within 0.0044% of vdd (project row code_step_clamp, 25%). The output settles within 1% 0.42 to 0.60 µs after the step up (project row code_step_settle, 1.5 µs) and 1.04 to 2.02 µs after the step back to 0, where vbn discharges slowly. A step of one code moves the output by less than 1%.
 
 ## Linearity
 
@@ -196,12 +202,12 @@ Rows with mismatch run 20 fixed-seed samples.
 
 | Row | Corner | Limit | Worst sample | Spread | Source |
 |---|---|---|---|---|---|
-| psrr | tt | ≥ 40 dB | 53.1 dB | 53.1 to 63.1 dB | extracted |
-| psrr_1meg (stretch) | tt | ≥ 50 dB | 53.7 dB | 53.7 to 63.8 dB | extracted |
-| psrr_crossing | ss_cold_passives_low | ≥ 40 dB | 50.3 dB | 50.3 to 59.8 dB | extracted |
-| wake_cm_mismatch | tt | ≤ 10 mV | 14.7 mV, missed | 0.18 to 14.7 mV, 1 of 20 over | extracted |
+| psrr | tt | ≥ 40 dB | 47.7 dB | 47.7 to 60.7 dB, median 55.5 dB | extracted |
+| psrr_1meg (stretch) | tt | ≥ 50 dB | 49.6 dB, missed | 49.6 to 65.1 dB, 1 of 20 under | extracted |
+| psrr_crossing | ss_cold_passives_low | ≥ 40 dB | 44.8 dB | 44.8 to 58.1 dB, median 52.4 dB | extracted |
+| wake_cm_mismatch | tt | ≤ 10 mV | 4.17 mV | 0.10 to 4.17 mV, median 1.36 mV | extracted |
 
-wake_cm_mismatch is not met. The load mirrors' mismatch gives about 4 mV (one sigma) of settled common-mode error, and the CMFB as planned has too little loop gain at DC to hold it to 10 mV in every sample. Three attempts are recorded in doc/failures/wake_cm_mismatch.md, and the row stands in signoff/pending. The specification's own row wake_cm holds at every corner.
+The load mirrors' mismatch gives about 4 mV (one sigma) of common-mode error through the error pair alone. The gain stage of each CMFB divides it by about five, so wake_cm_mismatch is met in every sample. The supply rejection with mismatch fell by about 3 dB in the median and 5 dB in the worst sample with the gain stage, as doc/design_review.rst records under R43.
 
 ## Crossings of the ranges
 
@@ -257,15 +263,17 @@ The project row model_ripple holds the model's ripple to the specification's 0.2
 
 | Cell | Size | Area | Wiring capacitance |
 |---|---|---|---|
-| nbq_core | 423.5 µm × 135.8 µm | 57 492 µm² | 1817 fF |
+| nbq_core | 459.0 µm × 136.7 µm | 62 741 µm² | 2560 fF |
 | nbq_bias | 100.4 µm × 56.1 µm | 5 614 µm² | 429 fF |
-| nbq_tune | 46.4 µm × 23.1 µm | 1 072 µm² | 41 fF |
+| nbq_tune | 39.0 µm × 23.1 µm | 902 µm² | 38 fF |
 
-The three blocks are clean in the kit's KLayout deck and in Magic's full rules and match their schematics in netgen (signoff/core.toml, SIGNOFF PASS). The core's 0.057 mm² is within the plan's 0.06 mm². The three blocks are drawn apart and joined by the nbq_top schematic, which estimates each line between them at 30 fF (10 fF for itune).
+The three blocks are clean in the kit's KLayout deck and in Magic's full rules and match their schematics in netgen (signoff/core.toml, SIGNOFF PASS). The core's 0.063 mm² is over the plan's 0.06 mm² target, since the gain stages and their resistors widened each CMFB. The three blocks are drawn apart and joined by the nbq_top schematic, which estimates each line between them at 30 fF (10 fF for itune).
 
 ## What was not run
 
 - Node A's excursion during wake-up has no row. Only the outputs' common mode is held.
+- The supply rejection with mismatch is lower than before the common-mode gain stage (doc/design_review.rst, R43), and the stretch figure at 1 MHz is missed in one of 20 samples. The cause was not traced.
 - Noise figures come from .noise and are not checked in a transient, since ngspice's devices are silent there.
-- The settling after a code change in operation was not simulated.
+- A code change in operation was simulated by the code-step bench (steps of 31 codes and of one code, pd low). A code change in the middle of a wake-up was not.
+- pd falling before the reference current arrives, and a supply ramp with pd low, were run on the schematic only (doc/design_review.rst, R34 and R35), and are not bench cases.
 - The trim was not run as a closed loop on chip, since the calibration search is later work. Each bench trims by bisection on its own simulation.

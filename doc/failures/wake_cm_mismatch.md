@@ -18,4 +18,8 @@ With attempts 1 and 2 together the worst sample was 9.85 mV, still with the phas
 
 ## Outlook
 
-The error falls with more loop gain at DC. The CMFB needs either a higher-gain error amplifier (an output stage instead of the diode, which puts a pole on ctl that must be compensated) or a larger steered share of the load. Both change the plan's common-mode loops and go to review first. The row stays in signoff/pending until then.
+The error falls with more loop gain at DC. The CMFB needed either a higher-gain error amplifier or a larger steered share of the load, and both changed the plan's common-mode loops, so they went to review first.
+
+## Fix
+
+Each CMFB now has a gain stage ahead of its diode with a lag doublet (doc/design_review.rst, R33), which gives the loops about 4.9 times their DC gain with the crossovers where they were. Node B's loop transconductance reads 0.182 uA/mV at tt (row loop_gm), and the 20 samples at tt read 4.17 mV at worst and 1.36 mV in the median (signoff run of signoff/biquad.toml in .ci/run, extracted). The row has left signoff/pending. The notes gain_stage_vcm_pin.md, gain_stage_start.md, gain_stage_windup.md, gain_stage_kick.md and loop_transconductance_short.md keep what went wrong on the way.
