@@ -97,11 +97,16 @@ def tail_current_vectors():
     text, flat = core_subcircuit()
     if not flat:
         return ["@m.xdut.xcore.xgm1.xmt1.msky130_fd_pr__nfet_01v8[id]"]
+    return [f"@m.xdut.xcore.{name}.msky130_fd_pr__nfet_01v8[id]" for name in tail_fingers(text)]
+
+
+def tail_fingers(text):
+    """Instances of a flat core netlist that are nfet_01v8 on vbn with a terminal on Gm1's source xgm1_sp."""
     names = []
     for line in text.lower().splitlines():
         fields = line.split()
-        if len(fields) > 5 and "sky130_fd_pr__nfet_01v8" in fields[5] and fields[2] == "vbn" and "xgm1_sp" in fields[1:4:2]:
-            names.append(f"@m.xdut.xcore.{fields[0]}.msky130_fd_pr__nfet_01v8[id]")
+        if len(fields) > 5 and fields[5] == "sky130_fd_pr__nfet_01v8" and fields[2] == "vbn" and "xgm1_sp" in fields[1:4:2]:
+            names.append(fields[0])
     if not names:
         raise SimulationError("the extracted core has no tail on vbn at xgm1_sp")
     return names

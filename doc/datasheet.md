@@ -1,6 +1,6 @@
 # nunatak-biquad datasheet
 
-nunatak-biquad is the channel-select filter of a zero-IF Bluetooth Low Energy receiver on SKY130 at 1.8 V. It is a fully differential Gm-C biquad with a second-order Chebyshev lowpass response, 0.5 dB of ripple and a cutoff of 1 MHz, taken 3 dB under the passband peak. A 5-bit current DAC trims the cutoff over process and temperature, and a power-down pin puts the macro to sleep between radio slots. It wakes settled in under 3 µs.
+nunatak-biquad is the channel-select filter of a zero-IF Bluetooth Low Energy receiver on SKY130 at 1.8 V. It is a fully differential Gm-C biquad with a second-order Chebyshev lowpass response, 0.5 dB of ripple and a cutoff of 1 MHz, taken 3 dB under the passband peak. A 5-bit current DAC trims the cutoff over process and temperature, and a power-down pin puts the macro to sleep between radio slots. It wakes settled within 2.5 µs at every corner, and within 3.7 µs in the worst of 20 mismatch samples at tt.
 
 The macro has no logic. The trim code and power-down are pins driven by the SoC, so there is no RTL, logic bench or digital flow to go with it.
 
