@@ -176,7 +176,7 @@ The code-step bench holds 100 mV at the input with pd low and steps the code fro
 
 ## Linearity
 
-The worst HD3 at the specification's 150 mV peak differential and 200 kHz is −52.9 dBc at ff_cold, 12.9 dB inside the −40 dBc limit (row hd3, extracted). ff_cold picks the lowest code, where the tails carry least and the signal takes the largest share of them. The model puts ff_cold at −40 dBc for about 255 mV. Its IM3, two tones at 200 and 250 kHz of 150 mV each, is −45.3 dBc at ff_cold and −54.2 dBc at tt.
+The worst HD3 at the specification's 150 mV peak differential and 200 kHz is −52.8 dBc at ff_cold, 12.8 dB inside the −40 dBc limit (row hd3, extracted). ff_cold picks the lowest code, where the tails carry least and the signal takes the largest share of them. The model puts ff_cold at −40 dBc for about 255 mV. Its IM3, two tones at 200 and 250 kHz of 150 mV each, is −45.3 dBc at ff_cold and −54.2 dBc at tt.
 
 Each cell's third-order term first expands and then compresses with amplitude, so HD3 has a notch between 80 mV and 150 mV whose place depends on the corner. Below it HD3 stays near −70 to −80 dBc. The model follows the transistors through this, at 21 of 25 points within 1 dB (`make record-distortion`, hd3 bench at 25, 50, 100, 150 and 300 mV, doc/records/distortion_summary.csv). The misses lie at the notch, where the cells' static transfer nearly cancels and other terms set the distortion: 14.0 dB at ff_hot and 150 mV (model −92.1 dBc, transistors −78.1 dBc), 2.8 dB at tt and 100 mV, and 1.8 dB and 4.4 dB at ss_hot at 150 mV and 300 mV. The model's HD3 is not to be trusted within the notch.
 
@@ -192,7 +192,7 @@ The model takes the supply currents of each sample's mismatched cells and carrie
 
 ## Noise
 
-The input-referred noise from 10 kHz to 1 MHz is 225 µVrms at tt and 194 to 261 µVrms over the five corners (extracted, .noise). It is over the specification's stretch figure of 250 µVrms at the hot corners (257 µVrms at ss_hot, 261 µVrms at ff_hot and 265 µVrms at ff_hot_low_supply). The stretch row is printed only. At tt the tails give 59% of the output noise and the loads 30%, with flicker noise rising below 100 kHz. The model takes the noise current into each held node pair and agrees with the transistors within 0.05% at every corner (`make record-noise`, doc/records/noise_summary.csv).
+The input-referred noise from 10 kHz to 1 MHz is 225 µVrms at tt and 194 to 262 µVrms over the five corners (extracted, .noise). It is over the specification's stretch figure of 250 µVrms at the hot corners (255 µVrms at ss_hot, 262 µVrms at ff_hot and 265 µVrms at ff_hot_low_supply). The stretch row is printed only. At tt the tails give 59% of the output noise and the loads 30%, with flicker noise rising below 100 kHz. The model takes the noise current into each held node pair and agrees with the transistors within 0.05% at every corner (`make record-noise`, doc/records/noise_summary.csv).
 
 ![noise](records/noise.png)
 
@@ -244,13 +244,13 @@ with each of its terms taken from block benches at the same corner and code, ins
 | Supply coupling | current into the differential and common-mode half of each held node pair per volt on vdd, and the admittance of the common-mode halves with their coupling to the differential ones, 1 kHz to 100 MHz, in each mismatch sample |
 | Noise | noise current into each held node pair from .noise, 1 kHz to 10 MHz |
 
-The held nodes belong to the filter itself, switched by noiseless resistors, so a mismatch sample is one draw for the filter and its block figures. The netlist and device capacitances come to within 0.3% to 0.4% of the node capacitance that the held admittance shows. We have not traced that gap. It is what puts the model's cutoff about 0.3% high at every corner.
+The held nodes belong to the filter itself, switched by noiseless resistors, so a mismatch sample is one draw for the filter and its block figures. The netlist and device capacitances come to within 0.33% to 0.54% of the node capacitance that the held admittance shows (ca_gap_pct and cb_gap_pct of the model bench). We have not traced that gap. It is what puts the model's cutoff 0.39% to 0.48% high at every corner. The gap grew by about 0.1% with the common-mode gain stage, which we have not traced either.
 
 | Figure | Model against transistors | Where |
 |---|---|---|
-| Cutoff, trimmed code | 0.30% to 0.35% high at every corner (row model_f3db ≤ 3%) | signoff run, third corner table |
+| Cutoff, trimmed code | 0.39% to 0.48% high at every corner (row model_f3db ≤ 3%) | signoff run, third corner table |
 | Cutoff, all 32 codes | 0.28% to 0.36% high | doc/records/code_map.csv |
-| Ripple | within 0.003 dB | third corner table |
+| Ripple | within 0.003 dB | signoff run, model bench |
 | HD3 | within 1 dB at 21 of 25 points, up to 14 dB off in the notch | doc/records/distortion_summary.csv |
 | Supply rejection, 20 samples | within 0.05 dB in every sample | doc/records/rejection_samples.csv |
 | Noise, 10 kHz to 1 MHz | within 0.05% | doc/records/noise_summary.csv |
