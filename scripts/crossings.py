@@ -45,6 +45,10 @@ def simulate(bench, corner, extra):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = (result.stdout + result.stderr).strip().splitlines()
     figures = text[0].split(": ", 1)[1] if text and ": " in text[0] else "no output"
+    # the spread over the mismatch samples follows on its own line
+    spread = next((line.split(": ", 1)[1] for line in text[1:] if line.startswith(f"{bench} {corner} mismatch: ")), "")
+    if spread:
+        figures += f"; 20 samples: {spread}"
     missed = [line for line in text if line.startswith("row ") and not re.match(r"row \w+, met\b", line)]
     return " ".join(command), figures, missed
 

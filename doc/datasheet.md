@@ -118,17 +118,17 @@ The response after trim at the five corners lies within 0.25 dB of the ideal pro
 
 ## Trim
 
-The cutoff rises with the code. The DAC gives the tails I(code) = (10 + code) × 0.5 µA per unit at the 10 µA reference, so the tail current grows fourfold from code 0 to code 31. The cutoff grows only 2.3 times over the same range (0.62 to 1.41 MHz at tt), roughly as the current to the power 0.58. One step moves the cutoff by 6.1% at code 0 and 1.4% at code 31, 2.7% on average.
+The cutoff rises with the code. The DAC gives the tails I(code) = (10 + code) × 0.5 µA per unit at the 10 µA reference, so the tail current grows fourfold from code 0 to code 31. The cutoff grows only 2.3 times over the same range (0.62 to 1.41 MHz at tt), roughly as the current to the power 0.58. One step moves the cutoff by 6.0% at code 0 and 1.4% at code 31, 2.7% on average.
 
 | Corner | Code picked | Cutoff at codes 0 and 31 (MHz) | Step at the picked code | Model's distance from the transistors, worst code |
 |---|---|---|---|---|
-| tt | 12 | 0.621, 1.412 | 2.6% | 0.33% |
-| ss_cold | 12 | 0.624, 1.423 | 2.6% | 0.31% |
-| ss_hot | 25 | 0.479, 1.087 | 1.6% | 0.30% |
-| ff_cold | 4 | 0.801, 1.837 | 4.3% | 0.36% |
-| ff_hot | 13 | 0.615, 1.397 | 2.5% | 0.36% |
+| tt | 12 | 0.625, 1.412 | 2.6% | 0.45% |
+| ss_cold | 12 | 0.619, 1.412 | 2.6% | 0.41% |
+| ss_hot | 26 | 0.479, 1.084 | 1.6% | 0.40% |
+| ff_cold | 4 | 0.815, 1.845 | 4.2% | 0.50% |
+| ff_hot | 12 | 0.627, 1.405 | 2.5% | 0.49% |
 
-The cutoffs are the transistors' at each of the 32 codes (`make record-code-map`, extracted, doc/records/code_map.csv and code_map_summary.csv). The trim leaves at most half a step of error, 2.2% at ff_cold, inside the specification's 5%. The range covers every corner with three codes to spare at ss_hot and four at ff_cold.
+The cutoffs are the transistors' at each of the 32 codes (`make record-code-map`, extracted, doc/records/code_map.csv and code_map_summary.csv). The trim leaves at most half a step of error, 2.1% at ff_cold, inside the specification's 5%. The range covers every corner. At ss_hot the trim picks code 26, with five codes above it, and code 31 reaches 1.084 MHz there, 8.4% over the target. At ff_cold it picks code 4, with four codes below it, and code 0 gives 0.815 MHz there.
 
 ![code map](records/code_map.png)
 
@@ -138,19 +138,19 @@ A user of the macro trims it once per part, at its supply and temperature of use
 2. Find the code whose cutoff lies nearest 1 MHz by bisection over the 32 codes, as the benches do (`trim` in nunatak/bench.py). The cutoff rises with the code, so the benches take seven measurements, codes 0 and 31 and five halvings.
 3. Keep the code in the SoC's register and drive the code pins from it.
 
-The trim corrects process and temperature together. At a fixed code the cutoff falls by about 0.25% per °C, from 0.999 MHz at ss_cold to 0.764 MHz at ss_hot with code 12 and from 0.986 MHz to 0.756 MHz between ff_cold and ff_hot with code 4 (code map record). With half a step of trim error, a part therefore stays within 5% for about ±10 °C around the temperature at which it was trimmed, and the SoC must trim again when the temperature moves further. The benches set the code before the operating point, so the settling after a code change in operation was not simulated. Changing the code in power-down, or before a receive slot, avoids relying on it.
+The trim corrects process and temperature together. At a fixed code the cutoff falls by about 0.25% per °C, from 0.990 MHz at ss_cold to 0.762 MHz at ss_hot with code 12 and from 0.999 MHz to 0.767 MHz between ff_cold and ff_hot with code 4 (code map record). With half a step of trim error, a part therefore stays within 5% for about ±10 °C around the temperature at which it was trimmed, and the SoC must trim again when the temperature moves further. A code change in operation leaves the clamps open and settles within 0.6 µs for a step from 0 to 31 and within 2.1 µs for the step back (section Common-mode loops), so the SoC can retrim between receive slots without power-down.
 
 ## Supply current
 
-The supply current rises with the code, from about 74 µA at code 0 to about 300 µA at code 31 at every corner, since the DAC sets every tail and the CMFB and tune currents with it. The specification holds it to 200 µA at tt, where the trim picks code 12 and the macro draws 161 µA (row idd, extracted). Where the cells are slow the trim picks a high code, and the current follows. ss_hot picks code 25 and draws 252 µA, over the 200 µA that holds at tt. At the crossing ff, 1.98 V, 85 °C with passives high the wake-up bench picks code 23 and draws 248 µA (doc/crossings.md). A system budget must allow for the 252 µA of ss_hot.
+The supply current rises with the code, from about 84 to 91 µA at code 0 to about 341 to 366 µA at code 31 over the five corners, since the DAC sets every tail and the CMFB, gain-stage and tune currents with it. The specification holds it to 200 µA at tt, where the trim picks code 12 and the macro draws 191.9 µA (row idd, extracted), 30.9 µA more than before the common-mode gain stages. Where the cells are slow the trim picks a high code, and the current follows. ss_hot picks code 26 and draws 309.5 µA, over the 200 µA that holds at tt. A system budget must allow for the 310 µA of ss_hot.
 
 | Corner | Code picked | Supply current (µA) |
 |---|---|---|
-| tt | 12 | 161 |
-| ss_cold | 12 | 155 |
-| ss_hot | 25 | 252 |
-| ff_cold | 4 | 104 |
-| ff_hot | 13 | 174 |
+| tt | 12 | 191.9 |
+| ss_cold | 12 | 184.6 |
+| ss_hot | 26 | 309.5 |
+| ff_cold | 4 | 123.5 |
+| ff_hot | 12 | 198.2 |
 
 The currents come from the operating point of the model bench at each code (`make record-code-map`, extracted, doc/records/supply_current.csv). They agree with the wake-up bench's settled current after release, which is the figure of row idd.
 
