@@ -176,9 +176,9 @@ The code-step bench holds 100 mV at the input with pd low and steps the code fro
 
 ## Linearity
 
-The worst HD3 at the specification's 150 mV peak differential and 200 kHz is −52.8 dBc at ff_cold, 12.8 dB inside the −40 dBc limit (row hd3, extracted). ff_cold picks the lowest code, where the tails carry least and the signal takes the largest share of them. The model puts ff_cold at −40 dBc for about 255 mV. Its IM3, two tones at 200 and 250 kHz of 150 mV each, is −45.3 dBc at ff_cold and −54.2 dBc at tt.
+The worst HD3 at the specification's 150 mV peak differential and 200 kHz is −52.8 dBc at ff_cold, 12.8 dB inside the −40 dBc limit (row hd3, extracted). ff_cold picks the lowest code, where the tails carry least and the signal takes the largest share of them. The model puts ff_cold at −40 dBc for about 258 mV. Its IM3, two tones at 200 and 250 kHz of 150 mV each, is −45.4 dBc at ff_cold and −54.2 dBc at tt (model bench, signoff run).
 
-Each cell's third-order term first expands and then compresses with amplitude, so HD3 has a notch between 80 mV and 150 mV whose place depends on the corner. Below it HD3 stays near −70 to −80 dBc. The model follows the transistors through this, at 21 of 25 points within 1 dB (`make record-distortion`, hd3 bench at 25, 50, 100, 150 and 300 mV, doc/records/distortion_summary.csv). The misses lie at the notch, where the cells' static transfer nearly cancels and other terms set the distortion: 14.0 dB at ff_hot and 150 mV (model −92.1 dBc, transistors −78.1 dBc), 2.8 dB at tt and 100 mV, and 1.8 dB and 4.4 dB at ss_hot at 150 mV and 300 mV. The model's HD3 is not to be trusted within the notch.
+Each cell's third-order term first expands and then compresses with amplitude, so HD3 has a notch between 80 mV and 150 mV whose place depends on the corner. Below it HD3 stays near −70 to −80 dBc. The model follows the transistors through this, at 21 of 25 points within 1 dB (`make record-distortion`, hd3 bench at 25, 50, 100, 150 and 300 mV, doc/records/distortion_summary.csv). The misses lie at the notch, where the cells' static transfer nearly cancels and other terms set the distortion: 3.9 dB at ff_hot and 150 mV (model −87.4 dBc, transistors −83.4 dBc), 2.1 dB at tt and 100 mV, and 1.8 dB and 2.8 dB at ss_hot at 150 mV and 300 mV. The model's HD3 is not to be trusted within the notch.
 
 ![distortion](records/distortion.png)
 
@@ -251,7 +251,7 @@ The held nodes belong to the filter itself, switched by noiseless resistors, so 
 | Cutoff, trimmed code | 0.39% to 0.48% high at every corner (row model_f3db ≤ 3%) | signoff run, third corner table |
 | Cutoff, all 32 codes | 0.28% to 0.36% high | doc/records/code_map.csv |
 | Ripple | within 0.003 dB | signoff run, model bench |
-| HD3 | within 1 dB at 21 of 25 points, up to 14 dB off in the notch | doc/records/distortion_summary.csv |
+| HD3 | within 1 dB at 21 of 25 points, up to 3.9 dB off in the notch | doc/records/distortion_summary.csv |
 | Supply rejection, 20 samples | within 0.05 dB in every sample | doc/records/rejection_samples.csv |
 | Noise, 10 kHz to 1 MHz | within 0.05% | doc/records/noise_summary.csv |
 
