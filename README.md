@@ -74,7 +74,7 @@ The crossings of the specification's ranges were run once outside CI on the extr
 
 ## Model
 
-nunatak/model.py predicts the filter from the loss-aware biquad, with the zero and pole of each transconductor, the node losses, the node capacitances, the cells' third-order term, the supply currents of the mismatched cells and the noise currents of the node pairs. One command bench, benches/model.py, takes every parameter at the same corner and code. It trims the filter, holds both node pairs of the same instance where the filter puts them and measures each block there, reads the MIMs and wiring from the extracted netlist and the devices' capacitance from the core with its capacitors taken out, and writes the block records into its run folder. Then it runs the model and prints its cutoff, ripple, HD3 and noise beside the transistors'. Row model_f3db holds the distance of the two cutoffs to 3% at every corner, and the project row model_ripple holds the model's ripple to the specification's. In the run above the model's cutoff lies 0.39% to 0.48% above the transistors' at every corner and its noise within 0.05%. Outside CI its HD3 came within 1 dB of the transistors at 21 of 25 points, the misses lying in the notch of the cells' third-order term (`make record-distortion`).
+nunatak/model.py predicts the filter from the loss-aware biquad, with the zero and pole of each transconductor, the node losses, the node capacitances, the cells' third-order term, the supply currents of the mismatched cells and the noise currents of the node pairs. One command bench, benches/model.py, takes every parameter at the same corner and code. It trims the filter, holds both node pairs of the same instance where the filter puts them and measures each block there, reads the MIMs and wiring from the extracted netlist and the devices' capacitance from the core with its capacitors taken out, and writes the block records into its run folder. Then it runs the model and prints its cutoff, ripple, HD3 and noise beside the transistors'. Row model_f3db holds the distance of the two cutoffs to 3% at every corner, and the project row model_ripple holds the model's ripple to the specification's. In the run above the model's cutoff lies 0.39% to 0.48% above the transistors' at every corner and its noise within 0.05%. Outside CI its HD3 came within 1 dB of the transistors at 21 of 25 points, the misses lying in the notch of the cells' third-order term (`make record-distortion`), and its supply rejection within 0.06 dB in each of 20 mismatch samples (`make record-rejection`).
 
 The second planted circuit fault draws each segment of the CMFB sense resistors a tenth of its length. The node losses triple, the model's ripple falls under 0.05 dB at every corner and row model_ripple fails.
 

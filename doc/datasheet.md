@@ -184,9 +184,9 @@ Each cell's third-order term first expands and then compresses with amplitude, s
 
 ## Supply rejection
 
-The supply rejection is the 10 kHz signal gain over the gain from vdd to the differential output. A matched filter has almost none of that gain, so the figure is set by mismatch. Over 20 fixed-seed samples at tt the worst is 53.1 dB and the median 58.8 dB from DC to 1 MHz, against the specification's 40 dB (row psrr, extracted). At 1 MHz the worst is 53.7 dB, over the stretch figure of 50 dB. At ss, 1.62 V, −20 °C with passives low the worst sample reads 50.3 dB (row psrr_crossing).
+The supply rejection is the 10 kHz signal gain over the gain from vdd to the differential output. A matched filter has almost none of that gain, so the figure is set by mismatch. Over 20 fixed-seed samples at tt the worst is 47.7 dB and the median 55.5 dB from DC to 1 MHz, against the specification's 40 dB (row psrr, extracted). At 1 MHz the worst is 49.6 dB, under the stretch figure of 50 dB in one sample. At ss, 1.62 V, −20 °C with passives low the worst sample reads 44.8 dB (row psrr_crossing). Before the common-mode gain stages the worst read 53.1 dB and the median 58.8 dB at tt. The worst samples now dip between 100 kHz and 1 MHz, where the common-mode loops have the least gain, and the cause is open (doc/design_review.rst, R43).
 
-The model takes the supply currents of each sample's mismatched cells and carries the common-mode half of each node pair, whose swing the mismatch turns differential. It agrees with the psrr bench within 0.05 dB in every sample, 53.08 dB worst and 58.77 dB median (`make record-rejection`, doc/records/rejection_samples.csv). The worst sample dips to 53.1 dB near 0.8 MHz and stays above 53 dB up to 10 MHz.
+The model takes the supply currents of each sample's mismatched cells and carries the common-mode half of each node pair, whose swing the mismatch turns differential. It agrees with the psrr bench within 0.06 dB in every sample, 47.71 dB worst and 55.50 dB median (`make record-rejection`, doc/records/rejection_samples.csv). The worst sample dips to 47.7 dB near 0.63 MHz and stays above 52.5 dB at 10 MHz.
 
 ![rejection](records/rejection.png)
 
