@@ -114,7 +114,7 @@ Model against transistors at the code of the model bench:
 
 ![response](records/response.png)
 
-The response after trim at the five corners lies within 0.25 dB of the ideal prototype up to 2 MHz (`make record-response`, extracted, doc/records/response.csv).
+The response after trim at the five corners lies within 0.21 dB of the ideal prototype up to 2 MHz (`make record-response`, extracted, doc/records/response.csv).
 
 ## Trim
 
