@@ -68,7 +68,7 @@ The response bench picks code 12 at tt, 12 at ss_cold, 26 at ss_hot, 4 at ff_col
 
 The common-mode loops bench prints each loop's transconductance at the trimmed code and the zero of its lag doublet. Node B's loop, the weaker, reads 0.136 µA/mV (ff_cold) to 0.238 µA/mV (ss_hot) over the corners, since it follows the trimmed current, and the zeros lie between 94 kHz (ss_hot) and 165 kHz (ss_cold_passives_low). The row loop_gm holds the typical corner, where wake_cm_mismatch holds the mismatch. The code-step bench steps the code from 0 to 31 and back with pd low and 100 mV held, then one code either side of the trimmed code. The clamps stay open at every corner, and the output settles 0.42 to 0.60 µs after the step up and 1.04 to 2.02 µs after the step back to 0, which has no row.
 
-The model bench prints both node losses at every corner. Node A reads 7.46% to 9.01% of Gm (7.56% at tt) and node B 3.72% to 4.80% (4.01% at tt), both within ±1.5% of their tt value, while node A is over the 8% of the tt budget at ss_hot, ff_hot_low_supply and ss_cold_passives_low. The rows hold tt only.
+The model bench prints both node losses at every corner. Node A reads 7.46% to 9.01% of Gm (7.56% at tt) and node B 3.72% to 4.80% (4.01% at tt), both within ±1.5% of their tt value, while node A is over the 8% of the tt budget at ss_hot, ff_hot_low_supply and ss_cold_passives_low. The rows hold tt only. The ripple at tt reads 0.506 dB with the redrawn CMFB, inside 0.4 to 0.6 dB, so CA and CB keep their sizes.
 
 The crossings of the specification's ranges were run once outside CI on the extracted blocks (`make crossings`, doc/crossings.md), with the 20 mismatch samples of psrr and of the wake-up row at each. doc/crossings.md gives every figure and each row not met there.
 
