@@ -408,7 +408,7 @@ of the plan beyond the specification, both entered here under the project's
 numbers. R34 to R36 come from one reviewer who had no part in the gain stage,
 the latch or the delayed lag reset, who read the specification, the plan and
 the changed schematics and ran the schematic benches and cases of their own
-(pd before the reference, supply ramps, pd pulses, code steps). R37 to R43
+(pd before the reference, supply ramps, pd pulses, code steps). R37 to R44
 came up while the change was built. Unless a case says otherwise, its figures
 come from the ``signoff run`` of signoff/biquad.toml named in the README, on
 the extracted core, bias and tune.
@@ -572,6 +572,19 @@ the extracted core, bias and tune.
      - Open. The specification's 40 dB holds with 7.7 dB to spare at tt and
        4.8 dB at the crossing.
      - Rows psrr and psrr_crossing, 20 samples each; stretch row psrr_1meg.
+   * - R44
+     - A sample's common-mode correction now takes the slow path of the loops,
+       and the common mode moves Gm4's degeneration by about 0.18% of the gain
+       per mV, so the wake-up settling spreads with mismatch: 1.87 to 3.66 µs
+       over the 20 samples at tt, and up to 4.93 µs at ff, 1.98 V, −20 °C with
+       passives high and 4.56 µs at ss, 1.98 V, −20 °C, where the passives
+       high slow the doublet (doc/crossings.md). The specification's 5 µs
+       holds the nominal corners, which read 2.46 µs at worst.
+     - Medium
+     - Open. A higher zero would speed the correction, and the plan's range of
+       70 to 170 kHz and the lag filter's area stand against it.
+     - Row wake_settle at every corner without mismatch. The samples at the
+       crossings ran in ``make crossings`` only.
 
 The reviewer also checked and found to hold: the gain stage's headroom at
 ss_cold and code 31 (xmg1 keeps 88 mV against a VDSAT of 53 mV), the lag

@@ -70,7 +70,7 @@ The common-mode loops bench prints each loop's transconductance at the trimmed c
 
 The model bench prints both node losses at every corner. Node A reads 7.46% to 9.01% of Gm (7.56% at tt) and node B 3.72% to 4.80% (4.01% at tt), both within ±1.5% of their tt value, while node A is over the 8% of the tt budget at ss_hot, ff_hot_low_supply and ss_cold_passives_low. The rows hold tt only. The ripple at tt reads 0.506 dB with the redrawn CMFB, inside 0.4 to 0.6 dB, so CA and CB keep their sizes.
 
-The crossings of the specification's ranges were run once outside CI on the extracted blocks (`make crossings`, doc/crossings.md), with the 20 mismatch samples of psrr and of the wake-up row at each. doc/crossings.md gives every figure and each row not met there.
+The crossings of the specification's ranges were run once outside CI on the extracted blocks (`make crossings`, doc/crossings.md), with the 20 mismatch samples of psrr and of the wakeup bench at each. Every row of the specification is met there, hd3 at ff_cold with code 0 included (−48.1 dBc), except the stretch rows. wake_cm_mismatch is met at every crossing (6.70 mV at worst, ff_hot_passives_high). The project rows that miss there are those held at tt only (node A's loss, the loop transconductance at ff_cold_low_supply and ss_cold_passives_low, the supply current). With mismatch the wake-up settling reaches 4.93 µs in the worst sample at ff_cold_passives_high, close to the specification's 5 µs, which holds the nominal corners (doc/design_review.rst, R44). doc/crossings.md gives every figure and each row not met there.
 
 ## Model
 

@@ -211,19 +211,19 @@ The load mirrors' mismatch gives about 4 mV (one sigma) of common-mode error thr
 
 ## Crossings of the ranges
 
-Every bench ran once outside CI at the seven crossings of process, supply, temperature and passives that the specification's ranges allow beside the five corners, with psrr and the wake-up mismatch row at their 20 samples (`make crossings`, extracted, doc/crossings.md, which lists every figure and the command of each run).
+Every bench ran once outside CI at the seven crossings of process, supply, temperature and passives that the specification's ranges allow beside the five corners, with psrr and the wakeup bench at their 20 samples (`make crossings`, extracted, doc/crossings.md, which lists every figure and the command of each run).
 
-| Crossing | f3db (MHz) | Ripple (dB) | HD3 (dBc) | psrr, worst of 20 (dB) | Settling (µs) | Supply (µA) | Noise (µVrms) | Model's distance (%) |
-|---|---|---|---|---|---|---|---|---|
-| ss_cold_high_supply | 1.008 | 0.573 | -57.0 | 53.2 | 2.32 | 161 | 191 | 0.29 |
-| ff_hot_low_supply | 1.002 | 0.414 | -79.1 | 52.7 | 2.15 | 169 | 265 | 0.35 |
-| ff_cold_low_supply | 1.021 | 0.449 | -54.0 | 50.2 | 2.47 | 107 | 197 | 0.36 |
-| ss_cold_passives_low | 0.985 | 0.434 | -53.7 | 50.3 | 2.56 | 106 | 202 | 0.34 |
-| ss_hot_passives_low | 0.989 | 0.397 | -82.3 | 52.8 | 2.14 | 174 | 270 | 0.35 |
-| ff_cold_passives_high | 0.989 | 0.583 | -56.1 | 53.0 | 2.38 | 148 | 189 | 0.29 |
-| ff_hot_passives_high | 1.005 | 0.548 | -85.4 | 55.5 | 2.06 | 248 | 252 | 0.29 |
+| Crossing | f3db (MHz) | Ripple (dB) | HD3 (dBc) | psrr, worst of 20 (dB) | Settling (µs) | CM error, worst of 20 (mV) | Supply (µA) | Noise (µVrms) | Model's distance (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_high_supply | 0.991 | 0.574 | -56.5 | 47.9 | 3.25 | 5.85 | 183 | 192 | 0.40 |
+| ff_hot_low_supply | 0.997 | 0.414 | -78.1 | 47.4 | 1.86 | 3.00 | 201 | 265 | 0.48 |
+| ff_cold_low_supply | 1.011 | 0.448 | -54.0 | 44.3 | 2.53 | 2.88 | 128 | 197 | 0.47 |
+| ss_cold_passives_low | 1.014 | 0.437 | -54.6 | 44.8 | 2.46 | 2.69 | 135 | 201 | 0.47 |
+| ss_hot_passives_low | 1.008 | 0.398 | -80.0 | 47.9 | 1.84 | 2.96 | 216 | 268 | 0.47 |
+| ff_cold_passives_high | 0.999 | 0.585 | -56.1 | 47.3 | 3.41 | 6.41 | 176 | 188 | 0.40 |
+| ff_hot_passives_high | 0.995 | 0.551 | -92.9 | 50.2 | 2.97 | 6.70 | 287 | 253 | 0.40 |
 
-Every row of the specification is met at every crossing, HD3 at ff_cold with code 0 included (−48.2 dBc), except the stretch noise at the hot crossings (up to 270 µVrms). The project rows that miss there are wake_cm_mismatch (up to 22.1 mV) and the two that the specification holds at tt alone, the node loss of node A (up to 9.2%) and the supply current (248 µA at ff, 1.98 V, 85 °C, passives high, code 23). The model stays within 0.36% of the transistors' cutoff at every crossing.
+Every row of the specification is met at every crossing, HD3 at ff_cold with code 0 included (−48.1 dBc), except the stretch rows: noise at the hot crossings (up to 268 µVrms) and the supply rejection at 1 MHz (down to 46.4 dB in the worst sample). wake_cm_mismatch is met at every crossing, at 6.70 mV at worst (ff_hot_passives_high), where it read up to 22.1 mV before the common-mode gain stages. The project rows that miss there are those that the specification holds at tt alone: the node loss of node A (up to 9.15%), the loop transconductance (0.137 µA/mV at ff_cold_low_supply and 0.143 µA/mV at ss_cold_passives_low, against the 0.15 µA/mV held at tt) and the supply current (287 µA at ff, 1.98 V, 85 °C, passives high, code 22). The clamps stay open through every code step, and the output settles within 0.66 µs of the step from 0 to 31. With passives high the slow common-mode correction is slower, and with mismatch the wake-up settling stretches to 4.93 µs in the worst sample at ff_cold_passives_high and 4.56 µs at ss_cold_high_supply, against 3.41 µs and 3.25 µs without mismatch (doc/design_review.rst, R44). The model stays within 0.48% of the transistors' cutoff at every crossing.
 
 ## Model
 
