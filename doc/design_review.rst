@@ -9,7 +9,10 @@ was then reviewed by running it (R8 to R17), the drawing of the core raised
 R18 to R20, and the changes to the bias and the clamp release were reviewed
 once more by a reviewer who had no part in them (R21 to R23). The model and
 the datasheet of the third release were reviewed by another such reviewer
-(R24 to R28).
+(R24 to R28). A review of the signed-off macro and of the plan beyond the
+specification gave R29 to R33, a reviewer who had no part in the common-mode
+gain stage and the latching release read that change (R34 to R36), and
+building it raised R37 to R44.
 
 Cases
 -----
