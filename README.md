@@ -123,7 +123,7 @@ make test        # measurement tests (pytest)
 
 ## Continuous integration
 
-.ci/run installs what it uses, runs the tests and then `make signoff`. A whole .ci/run on a fresh clone with an empty HOME took 3 min 30 s of wall time and 20.7 CPU-minutes on this machine (8 cores), with numpy, scipy, pytest and matplotlib already installed in the machine's Python. The planted faults rebuild the layout in a copy and rerun their rows. The records are not part of CI.
+.ci/run installs what it uses, runs the tests and then `make signoff`. A whole .ci/run on a fresh clone with an empty HOME took 6 min 57 s of wall time and 44.6 CPU-minutes on this machine (8 cores), with numpy, scipy, pytest and matplotlib already installed in the machine's Python. Its figures are those of the tables above, the same to the last digit as the run before it. The planted faults rebuild the layout in a copy and rerun their rows. The records are not part of CI.
 
 ## Layout of the project
 
