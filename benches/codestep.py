@@ -34,8 +34,8 @@ def code_sources():
     sources = []
     for k in range(5):
         points = [f"0 {{{bit(0, k)}*vdd}}"]
-        for index, (_, time, _) in enumerate(STEPS, start=1):
-            points.append(f"{time:g} {{{bit(index - 1, k)}*vdd}} {time + EDGE:g} {{{bit(index, k)}*vdd}}")
+        for index, (_, at, _) in enumerate(STEPS, start=1):
+            points.append(f"{at:g} {{{bit(index - 1, k)}*vdd}} {at + EDGE:g} {{{bit(index, k)}*vdd}}")
         sources.append(f"pwl({' '.join(points)})")
     return sources
 
@@ -58,7 +58,7 @@ def run():
     if np.mean(differential[time > STEPS[0][1] - 0.5e-6]) <= 0:
         raise measure.MeasurementError("the output sits against the sign of the input")
     figures = {"clamp_gate_pct": 100 * float(np.max(np.abs(np.concatenate([gate_a, gate_b])))) / supply}
-    ends = [time for _, time, _ in STEPS[1:]] + [STOP]
+    ends = [at for _, at, _ in STEPS[1:]] + [STOP]
     for (name, start, _), end in zip(STEPS, ends):
         window = time <= end
         figures[f"settle_{name}_us"] = measure.settling_time(time[window], differential[window], start) * 1e6

@@ -9,6 +9,7 @@ OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.md"
 BENCHES = ["response", "psrr", "hd3", "wakeup", "codestep", "loops", "pd", "noise", "model"]
 SAMPLED = ("psrr", "wakeup")
+SAMPLES = 20
 
 # CROSSINGS
 # name, process, vdd, temperature, passives
@@ -48,14 +49,14 @@ def simulate(bench, corner, extra):
     # the spread over the mismatch samples follows on its own line
     spread = next((line.split(": ", 1)[1] for line in text[1:] if line.startswith(f"{bench} {corner} mismatch: ")), "")
     if spread:
-        figures += f"; 20 samples: {spread}"
+        figures += f"; {SAMPLES} samples: {spread}"
     missed = [line for line in text if line.startswith("row ") and not re.match(r"row \w+, met\b", line)]
     return " ".join(command), figures, missed
 
 
 def main():
     corners = write_config()
-    runs = [(bench, corner, ["--samples", "20"] if bench in SAMPLED else []) for corner in corners for bench in BENCHES]
+    runs = [(bench, corner, ["--samples", str(SAMPLES)] if bench in SAMPLED else []) for corner in corners for bench in BENCHES]
     runs += EXTRA
     table = ["| Crossing | Bench | Figures | Rows not met |", "|---|---|---|---|"]
     commands = []
