@@ -5,7 +5,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LAYOUT := $(wildcard layout/*.py)
 
-.PHONY: all deps layout picture response test signoff corners crossings lock clean \
+.PHONY: all deps layout picture response test signoff logic flow corners crossings lock clean \
 	records record-response record-wakeup record-code-map record-distortion record-rejection record-noise
 
 all: test signoff
@@ -39,6 +39,14 @@ response: deps layout
 
 test: deps
 	$(PYTHON) -m pytest -q tests
+
+# CALIBRATION LOGIC
+# The logic's bench and reset test in Icarus, then the stock flow on sky130hd
+logic: deps
+	signoff sim signoff/biquad.toml logic reset
+
+flow: deps
+	signoff sim signoff/biquad.toml flow
 
 # SIGN-OFF
 signoff: deps layout
