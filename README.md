@@ -89,6 +89,30 @@ The records that are too long for CI run the model and the benches outside it, e
 | record-rejection | supply rejection of 20 mismatch samples, model and transistors |
 | record-noise | noise density at the five corners and its integral, model and transistors |
 
+## Calibration logic
+
+nbq_cal (rtl/, synthesisable SystemVerilog) is the search that will let the macro pick its own code from the SoC's 32 MHz clock. In calibration mode the damping transconductor Gm2 is driven from a square wave at the clock divided by 37 (19 clocks high, 18 low), so the filter becomes a resonator, and a latched comparator on node B tells the logic whether the code is too high or too low. The drive, the comparator and the switches on Gm2's gates are not built yet, so the logic is proven on its own here.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk, rst_n | input | 32 MHz reference clock, asynchronous active-low reset |
+| start | input | a rising edge begins a search, ignored while one runs, while pd is high or in manual mode |
+| pd | input | the macro's power-down, may be asynchronous to clk, aborts a search at once |
+| cmp | input | the comparator's decision, latched at a rising clock edge and read at the next one |
+| manual, code_in[4:0] | input | manual high puts code_in on code, as the code pins do today |
+| code[4:0] | output | the code to the DAC, held through power-down, 16 after reset |
+| cal, drive, swap, en, done | output | calibration mode, drive bit, comparator input swap, comparator enable, search complete |
+
+A search starts at code 16 and decides five bits, MSB first. After each code change it waits 8 drive periods (9.25 µs, 10 periods for the first code), which covers 1.8 time constants of the resonator at its highest Q (3.7 µs at Q 10.2) and the 2.5 µs of row code_step_settle_down. Each bit then takes a majority of four strobes, one per drive period, 9 clocks after the drive rises. The comparator's inputs are swapped on alternate periods and the logic takes cmp XOR swap, so the offset cancels in the vote. Node B positive at the strobe means the resonance lies below the drive frequency, so the code is too low and the bit is kept. A tie of two against two clears the bit. After the five bits (result k) the logic counts the positive decisions at every clock of the 19-clock halves over two periods at k and at k + 1, and keeps the code whose count is nearer 19, the count of a crossing on the strobe instant. The code already on the DAC is timed first with no new wait, so a search takes 74 drive periods (2741 clocks from the start edge to done, 85.7 µs). pd or manual drops cal, drive, swap and en and puts the last completed code on the pins at once, even with the clock stopped, and clears the search state two clocks later through a synchroniser.
+
+Three command benches of signoff/biquad.toml prove it, each once (no_corners) with its rows held at tt.
+
+- logic runs benches/logic/nbq_cal_bench.sv in Icarus. Its model of the resonator takes the transistor cutoff of each code from doc/records/code_map.csv (f_c = f-3dB / 1.150), Q from 6.9 to 10.2, node B 22 times the 5 mV drive at resonance, comparator offsets of ±3 mV, a comparator that chatters within 4° of the crossing, and a code that reaches the resonator 2.5 µs late and settles with the resonator's time constant. Its 70 cases cover every corner's map, targets between every pair of codes and beyond either end, pd, manual, start while busy, and a clock stopped in mid-search.
+- reset runs benches/logic/nbq_cal_reset.sv in Icarus and counts unknown or floating output bits at every clock edge and input change from reset through searches, pd, manual mode and a stopped clock.
+- flow runs the kit's stock OpenROAD flow on sky130hd by flow/flow.py at 32 MHz, to a routed layout with filler cells, and times it at the slow (ss, 1.60 V, 100 °C) and the fast (ff, 1.95 V, −40 °C) Liberty, each alone, with a 5% derate on OpenROAD's extraction of the routed design. The flow runs no LVS, because its `make lvs` fails as installed. The power it prints is vectorless, at the typical Liberty, with every input toggling on a tenth of the clock cycles.
+
+The planted logic fault (tests/faults/cal_kept_bit_inverted.patch) keeps each bit on the wrong sign of the comparator and fails row cal_logic_failures.
+
 ## Layout
 
 The blocks are drawn with klayout.db by the scripts in layout/, one block a file, and assembled by layout/nbq_core.py. `make layout` writes the GDS files under build/gds/, which are never committed. scripts/layout_png.py draws doc/nbq_core.png.
@@ -112,12 +136,14 @@ Magic extracts every MIM at its drawn width and length, because metal 4 covers e
 
 ## Set-up
 
-The project needs ngspice, Magic, netgen and KLayout, the SKY130 kit under PDK_ROOT, Python 3 with the klayout module (PYTHON_EXE) and `signoff`, the sign-off command installed on this machine. The Makefile installs numpy, scipy, pytest and matplotlib (for the records) with pip.
+The project needs ngspice, Magic, netgen and KLayout, the SKY130 kit under PDK_ROOT, Python 3 with the klayout module (PYTHON_EXE) and `signoff`, the sign-off command installed on this machine. The calibration logic also needs Icarus Verilog, Yosys with its built-in read_slang, OpenROAD and the stock OpenROAD flow under FLOW_HOME. The Makefile installs numpy, scipy, pytest and matplotlib (for the records) with pip.
 
 ```
 make response    # draws the layout, trims and runs the response at tt
 make test        # measurement tests (pytest)
 ```
+
+`make logic` runs the logic's bench and reset test, and `make flow` the stock flow, each through `signoff sim`.
 
 `make signoff` runs `signoff run` whole on every configuration in signoff/ and prints signoff/pending. Only a last line of SIGNOFF PASS is signed off. While rows or parts stand in signoff/pending the verdict is SIGNOFF OPEN.
 
@@ -129,9 +155,11 @@ make test        # measurement tests (pytest)
 
 | Folder | Content |
 |---|---|
+| rtl/ | the calibration logic nbq_cal, one SystemVerilog module a file |
+| flow/ | the stock OpenROAD flow's configuration, constraints and script for the logic |
 | spice/ | one hand-written subcircuit a file (leaf blocks nbq_gm, nbq_cmfb, nbq_clamp, nbq_bias, nbq_tune and the levels nbq_core, nbq_top) |
 | layout/ | the drawing scripts, one block a file, the device primitives in devices.py and the assembly in nbq_core.py |
-| benches/ | the Python benches, which write their ngspice decks, trim and measure, and the model bench |
+| benches/ | the Python benches, which write their ngspice decks, trim and measure, the model bench, and the logic's bench and reset test in benches/logic/ |
 | nunatak/ | measurement code, the model, the netlist capacitance reader, the plot set-up and the ngspice driver |
 | scripts/ | the records, the crossing run, the datasheet's corner tables, the layout picture and the capacitance table |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
