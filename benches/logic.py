@@ -15,7 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "logic" / "nbq_cal_bench.sv"
 CODE_MAP = ROOT / "doc" / "records" / "code_map.csv"
 MARKER = "nbq_cal_bench finished"
-FIGURES = ("failures", "misses", "cases", "error_pct", "error_low_pct", "code_distance", "search_us", "search_clocks")
+FIGURES = ("failures", "misses", "cases", "error_pct", "error_low_pct", "code_distance", "wrong_picks",
+           "wrong_picks_wide", "search_us", "search_clocks")
 FIGURE = re.compile(r"^(\w+)\s*=(.*)$")
 
 
@@ -84,7 +85,12 @@ def run():
     for line in text.splitlines():
         if line.startswith("FAILED"):
             print(line, file=sys.stderr)
-    return parse(text, FIGURES, MARKER)
+    try:
+        return parse(text, FIGURES, MARKER)
+    except MeasurementError as error:
+        # A bench with no judged search prints no error figures, so its failure count goes with the reason.
+        counts = [line.strip() for line in text.splitlines() if line.startswith("failures =")]
+        raise MeasurementError(f"{error} ({counts[0]})" if counts else str(error)) from None
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 // Cutoff calibration of the biquad, with start, abort and output gating around the code search.
 module nbq_cal #(
   parameter int SETTLE_PERIODS = 8,
-  parameter int FIRST_SETTLE_PERIODS = 10
+  parameter int FIRST_SETTLE_PERIODS = 10,
+  parameter int SECOND_SETTLE_PERIODS = 14
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -24,6 +25,9 @@ module nbq_cal #(
   logic hold;
   logic start_sync;
   logic start_previous;
+  logic start_edge;
+  logic request;
+  logic running;
   logic launch;
   logic busy;
   logic [4:0] trial;
@@ -34,12 +38,13 @@ module nbq_cal #(
   logic search_en;
 
   // ABORT
-  // stop_held rises with pd or manual even with the clock stopped and falls two clocks after them.
-  // The search state is cleared only by stop_sync, a second synchroniser stage, so that an
-  // asynchronous pd never reaches the D input of a search or result register.
+  // stop_held rises with pd or manual even with the clock stopped and falls three clocks after them.
+  // The search state is cleared only by stop_sync, a second synchroniser, so that an asynchronous pd
+  // never reaches the D input of a search or result register. The third release flop makes stop_sync
+  // rise before stop_held falls after a pd pulse shorter than a clock, so that hold has no gap.
   assign stop = pd | manual;
 
-  nbq_sync #(.RESET(1'b1)) stop_release (
+  nbq_sync #(.RESET(1'b1), .STAGES(3)) stop_release (
     .clk  (clk),
     .rst_n(rst_n & ~stop),
     .d    (1'b0),
@@ -69,26 +74,43 @@ module nbq_cal #(
     else start_previous <= start_sync;
   end
 
-  assign launch = start_sync & ~start_previous & ~stop_sync;
+  assign start_edge = start_sync & ~start_previous;
+
+  // START REQUEST
+  // A start edge seen while no search runs is kept until stop_sync falls, so that a start raised as pd or
+  // manual falls, or raised during them and still high when stop_held falls, launches one search. A start
+  // that falls again while stop_held is high is dropped with its request. stop_held changes the request
+  // only while stop_sync blocks the launch, so its asynchronous rise reaches no search register.
+  assign running = busy & ~stop_sync;
+  assign launch = (request | start_edge) & ~stop_sync & ~busy;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) request <= 1'b0;
+    else if (running | launch) request <= 1'b0;
+    else if (stop_held & ~start_sync) request <= 1'b0;
+    else if (start_edge) request <= 1'b1;
+  end
 
   // SEARCH
   nbq_cal_search #(
-    .SETTLE_PERIODS      (SETTLE_PERIODS),
-    .FIRST_SETTLE_PERIODS(FIRST_SETTLE_PERIODS)
+    .SETTLE_PERIODS       (SETTLE_PERIODS),
+    .FIRST_SETTLE_PERIODS (FIRST_SETTLE_PERIODS),
+    .SECOND_SETTLE_PERIODS(SECOND_SETTLE_PERIODS)
   ) search (
-    .clk   (clk),
-    .rst_n (rst_n),
-    .clear (stop_sync),
-    .launch(launch),
-    .cmp   (cmp),
-    .busy  (busy),
-    .trial (trial),
-    .result(result),
-    .cal   (search_cal),
-    .drive (search_drive),
-    .swap  (search_swap),
-    .en    (search_en),
-    .done  (done)
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .clear    (stop_sync),
+    .stop_held(stop_held),
+    .launch   (launch),
+    .cmp      (cmp),
+    .busy     (busy),
+    .trial    (trial),
+    .result   (result),
+    .cal      (search_cal),
+    .drive    (search_drive),
+    .swap     (search_swap),
+    .en       (search_en),
+    .done     (done)
   );
 
   // OUTPUT GATING

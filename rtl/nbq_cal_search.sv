@@ -1,11 +1,13 @@
 // Successive-approximation search of the trim code from the comparator's decisions on node B.
 module nbq_cal_search #(
   parameter int SETTLE_PERIODS = 8,
-  parameter int FIRST_SETTLE_PERIODS = 10
+  parameter int FIRST_SETTLE_PERIODS = 10,
+  parameter int SECOND_SETTLE_PERIODS = 14
 ) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       clear,
+  input  logic       stop_held,
   input  logic       launch,
   input  logic       cmp,
   output logic       busy,
@@ -25,18 +27,26 @@ module nbq_cal_search #(
   localparam logic [3:0] LAST_VOTE = 4'd3;
   localparam logic [2:0] MAJORITY = 3'd3;
   localparam logic [3:0] LAST_TIMED = 4'd1;
-  // Two periods of 9.5 positive strobes each when the crossing falls on the vote strobe.
-  localparam logic [5:0] TARGET_COUNT = 6'd19;
+  // The strobe of clock 0 is taken on the edge where swap toggles, so the timing counts clocks 1 to 18 only.
+  // The crossing lies between 0.25 and 18.75 clocks, so strobe 0 always reads positive and carries nothing.
+  localparam logic [5:0] FIRST_TIMED_PHASE = 6'd1;
+  // Two periods of 8.5 positive strobes each when the crossing falls on the vote strobe.
+  localparam logic [5:0] TARGET_COUNT = 6'd17;
+  // A timed code more than two clocks off the target on its wrong side means a disturbed search.
+  localparam logic [5:0] COUNT_MARGIN = 6'd4;
   localparam logic [3:0] LAST_SETTLE = 4'(SETTLE_PERIODS - 1);
   localparam logic [3:0] LAST_FIRST_SETTLE = 4'(FIRST_SETTLE_PERIODS - 1);
+  localparam logic [3:0] LAST_SECOND_SETTLE = 4'(SECOND_SETTLE_PERIODS - 1);
+  localparam logic [5:0] LAST_FINISH_PHASE = 6'd1;
   localparam logic [4:0] MIDDLE_CODE = 5'd16;
   localparam logic [4:0] TOP_CODE = 5'd31;
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     IDLE,
     SETTLE,
     VOTE,
-    TIMING
+    TIMING,
+    FINISH
   } search_step;
 
   search_step step, step_next;
@@ -66,13 +76,17 @@ module nbq_cal_search #(
   logic [5:0] upper_count;
   logic [5:0] lower_distance;
   logic [5:0] upper_distance;
+  logic consistent;
+  logic [4:0] nearer;
+  logic [4:0] result_candidate, result_candidate_next;
+  logic commit, commit_next;
 
   // The comparator latched with the swap that was set before its strobe edge, one clock before cmp is read.
   assign decision = cmp ^ swap_previous;
   assign boundary = phase == LAST_PHASE;
   assign mask = 5'd1 << position;
   assign kept = (votes >= MAJORITY) ? trial : (trial & ~mask);
-  assign last_settle = (position == 3'd4) ? LAST_FIRST_SETTLE : LAST_SETTLE;
+  assign last_settle = second ? LAST_SECOND_SETTLE : ((position == 3'd4) ? LAST_FIRST_SETTLE : LAST_SETTLE);
   assign busy = step != IDLE;
 
   // NEARER CODE
@@ -87,7 +101,15 @@ module nbq_cal_search #(
     end
     lower_distance = (lower_count > TARGET_COUNT) ? lower_count - TARGET_COUNT : TARGET_COUNT - lower_count;
     upper_distance = (upper_count > TARGET_COUNT) ? upper_count - TARGET_COUNT : TARGET_COUNT - upper_count;
+    nearer = (second && upper_distance < lower_distance) ? lower + 5'd1 : lower;
   end
+
+  // CONSISTENCY
+  // The lower code must not cross early and the upper code not late, each within the margin. Code 0 may
+  // cross early and code 31 timed alone must not cross early. A clock that stopped with cal high leaves the
+  // resonator ringing off its drive, so a failed check keeps the old result and leaves done low.
+  assign consistent = (lower == 5'd0 || lower_count + COUNT_MARGIN >= TARGET_COUNT)
+                      && (!second || upper_count <= TARGET_COUNT + COUNT_MARGIN);
 
   // NEXT STATE
   always_comb begin
@@ -104,6 +126,8 @@ module nbq_cal_search #(
     result_next = result;
     done_next = done;
     swap_next = swap;
+    result_candidate_next = result_candidate;
+    commit_next = commit;
 
     if (clear) begin
       step_next = IDLE;
@@ -159,7 +183,7 @@ module nbq_cal_search #(
         end
 
         TIMING: begin
-          if (phase < HIGH_PHASES) count_next = count + {5'd0, decision};
+          if (phase >= FIRST_TIMED_PHASE && phase < HIGH_PHASES) count_next = count + {5'd0, decision};
           if (boundary) begin
             periods_next = periods + 4'd1;
             if (periods == LAST_TIMED) begin
@@ -170,12 +194,27 @@ module nbq_cal_search #(
                 trial_next = (trial == lower) ? lower + 5'd1 : lower;
                 step_next = SETTLE;
               end else begin
-                result_next = (second && upper_distance < lower_distance) ? lower + 5'd1 : lower;
-                done_next = 1'b1;
+                result_candidate_next = nearer;
+                commit_next = consistent;
                 swap_next = 1'b0;
-                step_next = IDLE;
+                step_next = FINISH;
               end
             end
+          end
+        end
+
+        // The commit waits two clocks after the final boundary, so that a pd raised before it reaches clear
+        // in time. In the clock between, commit samples stop_held as the first stage of a synchroniser whose
+        // second stage is result and done, so that only a pd raised in the last clock before done lets it rise.
+        FINISH: begin
+          if (phase != LAST_FINISH_PHASE) begin
+            commit_next = commit & ~stop_held;
+          end else begin
+            if (commit) begin
+              result_next = result_candidate;
+              done_next = 1'b1;
+            end
+            step_next = IDLE;
           end
         end
 
@@ -185,14 +224,14 @@ module nbq_cal_search #(
   end
 
   // OUTPUTS
-  // en rises one clock before the first strobe of a vote (clock 9) or of a timing period (clock 0).
+  // en rises one clock before the first strobe of a vote (clock 9) or of a timing period (clock 0, not counted).
   always_comb begin
-    cal_next = step_next != IDLE;
+    cal_next = step_next != IDLE && step_next != FINISH;
     drive_next = cal_next && (phase_next < HIGH_PHASES);
     case (step_next)
       VOTE: en_next = (periods_next != 4'd0) || (phase_next >= STROBE_PHASE - 6'd1);
       TIMING: en_next = 1'b1;
-      SETTLE: en_next = second_next && (periods_next == LAST_SETTLE) && (phase_next == LAST_PHASE);
+      SETTLE: en_next = second_next && (periods_next == LAST_SECOND_SETTLE) && (phase_next == LAST_PHASE);
       default: en_next = 1'b0;
     endcase
   end
@@ -212,6 +251,8 @@ module nbq_cal_search #(
       second <= 1'b0;
       result <= MIDDLE_CODE;
       done <= 1'b0;
+      result_candidate <= MIDDLE_CODE;
+      commit <= 1'b0;
       swap <= 1'b0;
       swap_previous <= 1'b0;
       cal <= 1'b0;
@@ -230,6 +271,8 @@ module nbq_cal_search #(
       second <= second_next;
       result <= result_next;
       done <= done_next;
+      result_candidate <= result_candidate_next;
+      commit <= commit_next;
       swap <= swap_next;
       swap_previous <= swap;
       cal <= cal_next;

@@ -1,6 +1,7 @@
-// Two-flop synchroniser that resets asynchronously to a chosen level.
+// Synchroniser of two or more flops that resets asynchronously to a chosen level.
 module nbq_sync #(
-  parameter bit RESET = 1'b0
+  parameter bit RESET = 1'b0,
+  parameter int STAGES = 2
 ) (
   input  logic clk,
   input  logic rst_n,
@@ -8,16 +9,13 @@ module nbq_sync #(
   output logic q
 );
 
-  logic first;
+  logic [STAGES-1:0] stage;
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      first <= RESET;
-      q <= RESET;
-    end else begin
-      first <= d;
-      q <= first;
-    end
+    if (!rst_n) stage <= {STAGES{RESET}};
+    else stage <= {stage[STAGES-2:0], d};
   end
+
+  assign q = stage[STAGES-1];
 
 endmodule

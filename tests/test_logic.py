@@ -14,14 +14,16 @@ from nunatak.measure import MeasurementError  # noqa: E402
 BENCH_LOG = """FAILED tt every code fast: code 1, expected 0
 failures = 1
 misses = 0
-cases = 70
+cases = 117
 error_pct = 1.266
 error_low_pct = 2.239
 code_distance = 1
-search_us = 85.656
-search_clocks = 2741
+wrong_picks = 49
+wrong_picks_wide = 13
+search_us = 92.750
+search_clocks = 2968
 nbq_cal_bench finished
-benches/logic/nbq_cal_bench.sv:626: $finish called at 6144046875 (1ps)
+benches/logic/nbq_cal_bench.sv:919: $finish called at 97128718750 (1ps)
 """
 RESET_LOG = """unknown_outputs = 0
 samples = 22571
@@ -32,7 +34,8 @@ nbq_cal_reset finished
 def test_bench_log_parses():
     figures = logic.parse(BENCH_LOG, logic.FIGURES, logic.MARKER)
     assert figures["failures"] == 1
-    assert figures["search_us"] == pytest.approx(85.656)
+    assert figures["search_us"] == pytest.approx(92.750)
+    assert figures["wrong_picks_wide"] == 13
     assert list(figures) == list(logic.FIGURES)
 
 

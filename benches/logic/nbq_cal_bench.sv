@@ -4,12 +4,14 @@ module nbq_cal_bench;
 
   parameter int SETTLE_PERIODS = 8;
   parameter int FIRST_SETTLE_PERIODS = 10;
+  parameter int SECOND_SETTLE_PERIODS = 14;
 
   // CLOCK AND LIMITS
   localparam real CLOCK_NS = 31.25;
   localparam int SEARCH_LIMIT = 3200;
   localparam int WAIT_LIMIT = 4000;
   localparam real TARGET_MHZ = 1.0;
+  localparam int SWEEP_STEPS = 300;
 
   // RESONATOR AND COMPARATOR MODEL
   localparam real PI = 3.14159265358979;
@@ -49,8 +51,9 @@ module nbq_cal_bench;
   logic done;
 
   nbq_cal #(
-    .SETTLE_PERIODS      (SETTLE_PERIODS),
-    .FIRST_SETTLE_PERIODS(FIRST_SETTLE_PERIODS)
+    .SETTLE_PERIODS       (SETTLE_PERIODS),
+    .FIRST_SETTLE_PERIODS (FIRST_SETTLE_PERIODS),
+    .SECOND_SETTLE_PERIODS(SECOND_SETTLE_PERIODS)
   ) dut (
     .clk    (clk),
     .rst_n  (rst_n),
@@ -175,6 +178,8 @@ module nbq_cal_bench;
   real offset = 0.0;
   real chatter_degrees = 0.0;
   integer seed = 1;
+  // A late swap reaches the comparator before its strobe on the edge where swap toggles.
+  bit late_swap = 1'b0;
   real node_real = 0.0;
   real node_imaginary = 0.0;
   int since_rise = 0;
@@ -235,6 +240,8 @@ module nbq_cal_bench;
     real band;
     logic [4:0] delayed;
     logic decision;
+    logic enabled;
+    logic swapped;
     // DAC DELAY LINE
     delayed = dac_line[dac_index];
     dac_line[dac_index] = code;
@@ -260,12 +267,18 @@ module nbq_cal_bench;
     // COMPARATOR
     angle = 2.0 * PI / 37.0 * (since_rise - CENTRE_CLOCKS);
     node = node_real * $cos(angle) - node_imaginary * $sin(angle);
-    input_v = (swap ? -node : node) + offset;
+    enabled = en;
+    swapped = swap;
+    if (late_swap) begin
+      #1;
+      swapped = swap;
+    end
+    input_v = (swapped ? -node : node) + offset;
     band = $sqrt(node_real * node_real + node_imaginary * node_imaginary) * $sin(chatter_degrees * PI / 180.0);
-    if (!en) decision = $random(seed) & 1;
+    if (!enabled) decision = $random(seed) & 1;
     else if ($abs(input_v) < band) decision = $random(seed) & 1;
     else decision = input_v > 0.0;
-    cmp <= #(COMPARATOR_NS) decision;
+    cmp <= #(late_swap ? COMPARATOR_NS - 1.0 : COMPARATOR_NS) decision;
   end
 
   // CASE BOOKKEEPING
@@ -341,20 +354,37 @@ module nbq_cal_bench;
   end
 
   // SEARCH
+  // With prime_at_launch the model starts from rest at the trial code and a set seed, as the search begins.
+  bit prime_at_launch = 1'b0;
+  int prime_seed = 1;
+
+  task automatic prime_model();
+    node_real = 0.0;
+    node_imaginary = 0.0;
+    for (int index = 0; index < DAC_DELAY; index++) dac_line[index] = code;
+    seed = prime_seed;
+  endtask
+
   // start rises between clock edges and stays high for four clocks. The count runs up to done.
   task automatic search(output int clocks, output bit finished);
+    @(negedge clk);
+    #3 start = 1'b1;
+    follow_search(4, clocks, finished);
+  endtask
+
+  // A search whose start is already high, counted from the last falling edge. start falls after drop clocks.
+  task automatic follow_search(input int drop, output int clocks, output bit finished);
     bit launched;
     int enabled;
     launched = 1'b0;
     enabled = 0;
     finished = 1'b0;
     clocks = 0;
-    @(negedge clk);
-    #3 start = 1'b1;
     while (!finished && clocks < WAIT_LIMIT) begin
       @(negedge clk);
       clocks++;
-      if (clocks == 4) start = 1'b0;
+      if (clocks == drop) start = 1'b0;
+      if (cal && !launched && prime_at_launch) prime_model();
       if (cal) launched = 1'b1;
       if (en) enabled++;
       if (launched && done) finished = 1'b1;
@@ -366,6 +396,8 @@ module nbq_cal_bench;
     if (finished && enabled != ENABLED_CLOCKS && !(code == 5'd31 && enabled == ENABLED_CLOCKS_TOP))
       fail($sformatf("en high for %0d clocks of the search", enabled));
     if (finished && clocks > search_clocks) search_clocks = clocks;
+    // A search with no done counts at the wait limit, so the longest search is never read short.
+    if (!finished && WAIT_LIMIT > search_clocks) search_clocks = WAIT_LIMIT;
     if (finished && search_clocks_normal == 0) search_clocks_normal = clocks;
   endtask
 
@@ -389,8 +421,9 @@ module nbq_cal_bench;
     end else if (!(distance == 0 || (distance == 1 && error <= tolerance))) begin
       fail($sformatf("code %0d at %.4f MHz, best %0d at %.4f MHz", searched, f3db[searched], best, f3db[best]));
     end
+    // Cases are sorted by where the target lies, so a search that ends on the wrong side still counts.
     if (f3db[0] <= TARGET_MHZ && f3db[31] >= TARGET_MHZ) begin
-      if (searched >= 8) begin
+      if (best >= 8) begin
         high_cases++;
         if (error > error_pct) error_pct = error;
       end else begin
@@ -416,7 +449,8 @@ module nbq_cal_bench;
     begin_case(name);
     set_model(corner, scale, q, offset_mv, chatter, cases + 1);
     search(clocks, finished);
-    if (finished) judge(expected);
+    // A search that never ends leaves the old code on the pins, which is judged like any other.
+    judge(expected);
     end_case();
   endtask
 
@@ -568,6 +602,228 @@ module nbq_cal_bench;
     end_case();
   endtask
 
+  // START AS AN ABORT INPUT FALLS
+  // After each search no second one may follow from the same start.
+  task automatic watch_no_search(input int count, input string when);
+    repeat (count) begin
+      @(negedge clk);
+      if (cal || en || drive) fail($sformatf("a second search began %s", when));
+    end
+  endtask
+
+  // start rises in the same instant as pd or manual falls, lead nanoseconds after a falling edge.
+  task automatic start_at_fall_case(input bit use_manual, input real lead);
+    int clocks;
+    bit finished;
+    begin_case($sformatf("start as %s falls, %.1f ns after a falling edge", use_manual ? "manual" : "pd", lead));
+    set_model(0, 1.0, 8.6, 3.0, 0.0, 106);
+    @(negedge clk);
+    #3;
+    if (use_manual) manual = 1'b1;
+    else pd = 1'b1;
+    repeat (20) @(negedge clk);
+    #(lead);
+    if (use_manual) manual = 1'b0;
+    else pd = 1'b0;
+    start = 1'b1;
+    follow_search(4, clocks, finished);
+    if (finished) judge(-1);
+    watch_no_search(300, "after the start");
+    end_case();
+  endtask
+
+  // start rises during pd and falls four clocks after pd.
+  task automatic start_over_fall_case();
+    int clocks;
+    bit finished;
+    begin_case("start raised during pd and held over its fall");
+    set_model(4, 1.0, 10.2, -3.0, 0.0, 107);
+    @(negedge clk);
+    #3 pd = 1'b1;
+    repeat (10) @(negedge clk);
+    #5 start = 1'b1;
+    repeat (10) @(negedge clk);
+    #7 pd = 1'b0;
+    follow_search(4, clocks, finished);
+    if (finished) judge(-1);
+    watch_no_search(300, "after the start");
+    end_case();
+  endtask
+
+  // A reset with pd or manual high, then start in the same instant as they fall, some clocks later.
+  task automatic start_after_reset_case(input bit use_manual, input int after);
+    int clocks;
+    bit finished;
+    begin_case($sformatf("start as %s falls %0d clocks after reset", use_manual ? "manual" : "pd", after));
+    set_model(1, 1.0, 6.9, 3.0, 0.0, 108);
+    @(negedge clk);
+    #3;
+    if (use_manual) manual = 1'b1;
+    else pd = 1'b1;
+    rst_n = 1'b0;
+    repeat (3) @(negedge clk);
+    #5 rst_n = 1'b1;
+    if (code !== (use_manual ? code_in : 5'd16)) fail($sformatf("code %0d after reset", code));
+    repeat (after) @(negedge clk);
+    #3;
+    if (use_manual) manual = 1'b0;
+    else pd = 1'b0;
+    start = 1'b1;
+    follow_search(4, clocks, finished);
+    if (finished) judge(-1);
+    watch_no_search(300, "after the start");
+    end_case();
+  endtask
+
+  // CLOCK STOPPED IN A VOTE
+  // The clock stops with pd low in a vote period of a bit. The search must end with done low and the
+  // last code kept, or with done high and a right code.
+  task automatic vote_stop_case(input int position, input int period, input real stopped_ns);
+    logic [4:0] last;
+    int rises;
+    int target;
+    int clocks;
+    bit launched;
+    bit ended;
+    bit stopped;
+    bit drive_before_edge;
+    begin_case($sformatf("clock stopped %.0f ns in vote period %0d of bit %0d", stopped_ns, period, position));
+    // A search on the tt map first, so that the last code differs from the one that ss_hot needs.
+    set_model(0, 1.0, 8.6, 3.0, 0.0, 109);
+    search(clocks, ended);
+    set_model(2, 1.0, 8.6, 3.0, 0.0, 110 + 4 * position + period);
+    last = code;
+    if (best_code() == last) fail("the last code is already the one that ss_hot needs");
+    // Drive rises of the settling waits and votes up to this vote period, ten periods for bit 4, eight for the rest.
+    target = 11 + (4 - position) * 12 + period;
+    rises = 0;
+    launched = 1'b0;
+    ended = 1'b0;
+    stopped = 1'b0;
+    drive_before_edge = 1'b0;
+    clocks = 0;
+    @(negedge clk);
+    #3 start = 1'b1;
+    while (!ended && clocks < WAIT_LIMIT) begin
+      @(negedge clk);
+      clocks++;
+      if (clocks == 4) start = 1'b0;
+      if (cal) launched = 1'b1;
+      if (launched && !cal) ended = 1'b1;
+      if (cal && drive && !drive_before_edge) rises++;
+      drive_before_edge = drive;
+      if (!stopped && rises == target) begin
+        stopped = 1'b1;
+        running = 1'b0;
+        #(stopped_ns);
+        model_stop(stopped_ns + CLOCK_NS);
+        running = 1'b1;
+      end
+    end
+    repeat (4) @(negedge clk);
+    if (!stopped) fail("the clock was not stopped");
+    else if (!ended) fail($sformatf("the search ran past %0d clocks", WAIT_LIMIT));
+    else if (cal || en || drive) fail("cal, en or drive high after the search");
+    else if (done) judge(-1);
+    else if (code !== last) fail($sformatf("done low with code %0d, not the last result %0d", code, last));
+    if ($test$plusargs("verbose")) $display("%s: done %b code %0d, last %0d", case_name, done, code, last);
+    end_case();
+  endtask
+
+  // LATE SWAP
+  // The same search with the comparator seeing the swap before and after the edge where it toggles.
+  task automatic late_swap_case(input int corner, input real scale, input real q, input real offset_mv);
+    logic [4:0] codes [0:1];
+    bit finishes [0:1];
+    int clocks;
+    bit finished;
+    begin_case($sformatf("late swap, %s scaled %.3f q %.1f offset %.0f mV", corners[corner], scale, q, offset_mv));
+    for (int late = 0; late < 2; late++) begin
+      set_model(corner, scale, q, offset_mv, 0.0, 120);
+      late_swap = late;
+      prime_at_launch = 1'b1;
+      prime_seed = 120;
+      search(clocks, finished);
+      codes[late] = code;
+      finishes[late] = finished;
+    end
+    late_swap = 1'b0;
+    prime_at_launch = 1'b0;
+    if (finishes[0] && finishes[1] && codes[0] !== codes[1])
+      fail($sformatf("code %0d with the swap late, %0d with it early", codes[1], codes[0]));
+    if (finishes[1]) judge(-1);
+    end_case();
+  endtask
+
+  // PD AT THE END
+  // pd rises the given clocks before the falling edge where done would first be seen. The map is moved so
+  // that a completed search would change the code.
+  task automatic pd_end_case(input int lead_clocks);
+    logic [4:0] last;
+    int clocks;
+    bit launched;
+    real scale;
+    begin_case($sformatf("pd raised %0d clocks before a search would end", lead_clocks));
+    if (search_clocks_normal == 0) fail("no search length to aim at");
+    last = code;
+    scale = last >= 16 ? 1.3 : 0.8;
+    set_model(0, scale, 8.6, 3.0, 0.0, 130 + lead_clocks);
+    if (best_code() == last) fail("the moved map keeps the last code");
+    clocks = 0;
+    launched = 1'b0;
+    @(negedge clk);
+    #3 start = 1'b1;
+    while (clocks < search_clocks_normal - lead_clocks) begin
+      @(negedge clk);
+      clocks++;
+      if (clocks == 4) start = 1'b0;
+      if (cal) launched = 1'b1;
+      if (launched && done) fail($sformatf("done high %0d clocks into the search", clocks));
+    end
+    if (!launched) fail("no search began");
+    #3 pd = 1'b1;
+    #0.1 check_dropped(last, "at once after pd");
+    watch_idle(lead_clocks + 20, last, "during pd");
+    pd = 1'b0;
+    watch_idle(300, last, "after pd");
+    end_case();
+  endtask
+
+  // TARGET SWEEP
+  // Searches that keep the farther of the two codes that straddle the target, by the map. One clock of
+  // timing cannot rank codes whose crossings lie under a clock apart, so these are counted, not failed.
+  int wrong_picks = 0;
+  int wrong_picks_wide = 0;
+
+  task automatic sweep_case(input real q, input int steps);
+    int clocks;
+    bit finished;
+    int lower;
+    int nearer;
+    real scale;
+    real step_pct;
+    begin_case($sformatf("target sweep q %.1f", q));
+    for (int index = 0; index < steps; index++) begin
+      scale = 0.715 * $pow(1.0 / 0.715, 2.2 * index / steps);
+      set_model(0, scale, q, index % 2 ? -3.0 : 3.0, 0.0, 1000 + index);
+      search(clocks, finished);
+      if (!finished || f3db[0] > TARGET_MHZ || f3db[31] <= TARGET_MHZ) continue;
+      lower = 0;
+      while (f3db[lower + 1] <= TARGET_MHZ) lower++;
+      nearer = (f3db[lower + 1] - TARGET_MHZ < TARGET_MHZ - f3db[lower]) ? lower + 1 : lower;
+      step_pct = 100.0 * (f3db[lower + 1] - f3db[lower]) / f3db[lower];
+      if (code != nearer) begin
+        wrong_picks++;
+        if (step_pct > 3.0) wrong_picks_wide++;
+        if ($test$plusargs("verbose"))
+          $display("wrong pick q %.1f scaled %.4f: code %0d at %+.2f%%, nearer %0d at %+.2f%%, step %.2f%%", q,
+                   scale, code, 100.0 * (f3db[code] - TARGET_MHZ), nearer, 100.0 * (f3db[nearer] - TARGET_MHZ),
+                   step_pct);
+      end
+    end
+    end_case();
+  endtask
+
   // CASES
   real qualities [0:2] = '{6.9, 8.6, 10.2};
 
@@ -622,14 +878,45 @@ module nbq_cal_bench;
     busy_case();
     manual_case();
 
-    if (low_cases == 0) $display("FAILED no case searched a code below 8");
-    if (high_cases == 0) $display("FAILED no case searched a code of 8 or above");
+    // START AS PD OR MANUAL FALLS
+    start_at_fall_case(1'b0, 3.0);
+    start_at_fall_case(1'b0, 15.0);
+    start_at_fall_case(1'b1, 3.0);
+    start_at_fall_case(1'b1, 15.0);
+    start_over_fall_case();
+    start_after_reset_case(1'b0, 2);
+    start_after_reset_case(1'b0, 50);
+    start_after_reset_case(1'b1, 2);
+
+    // CLOCK STOPPED IN A VOTE
+    for (int period = 0; period < 4; period++) vote_stop_case(4, period, 2000.0);
+    vote_stop_case(2, 0, 2000.0);
+    vote_stop_case(2, 2, 2000.0);
+    vote_stop_case(0, 1, 2000.0);
+
+    // LATE SWAP
+    for (int corner = 0; corner < 5; corner++)
+      for (int q = 0; q < 3; q++)
+        late_swap_case(corner, 1.0, qualities[q], (corner + q) % 2 ? -3.0 : 3.0);
+    for (int index = 0; index < 9; index++)
+      late_swap_case(0, 0.75 * $pow(1.065, index), qualities[index % 3], index % 2 ? -3.0 : 3.0);
+
+    // PD AT THE END
+    for (int lead_clocks = 2; lead_clocks <= 6; lead_clocks++) pd_end_case(lead_clocks);
+
+    // TARGET SWEEP
+    for (int q = 0; q < 3; q++) sweep_case(qualities[q], SWEEP_STEPS);
+
+    if (low_cases == 0) $display("FAILED no case had its best code below 8");
+    if (high_cases == 0) $display("FAILED no case had its best code at 8 or above");
     $display("failures = %0d", failures);
     $display("misses = %0d", misses);
     $display("cases = %0d", cases);
     if (high_cases > 0) $display("error_pct = %.3f", error_pct);
     if (low_cases > 0) $display("error_low_pct = %.3f", error_low_pct);
     $display("code_distance = %0d", code_distance);
+    $display("wrong_picks = %0d", wrong_picks);
+    $display("wrong_picks_wide = %0d", wrong_picks_wide);
     $display("search_us = %.3f", search_clocks * CLOCK_NS * 1e-3);
     $display("search_clocks = %0d", search_clocks);
     $display("nbq_cal_bench finished");
@@ -638,8 +925,8 @@ module nbq_cal_bench;
 
   // WATCHDOG
   initial begin
-    #(200.0 * 4000.0 * CLOCK_NS);
-    $display("watchdog: the bench ran past 200 searches");
+    #(1500.0 * 4000.0 * CLOCK_NS);
+    $display("watchdog: the bench ran past 1500 searches");
     $fatal(1);
   end
 

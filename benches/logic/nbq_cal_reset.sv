@@ -90,16 +90,21 @@ module nbq_cal_reset;
 
   task automatic complete_search();
     int clocks;
+    bit launched;
     pulse_start();
     clocks = 0;
-    while (!(done && !cal) || clocks < 8) begin
+    launched = 1'b0;
+    // The random comparator may fail the search's consistency check, so the search ends when cal falls, done or not.
+    while (!(launched && !cal) || clocks < 8) begin
       @(negedge clk);
       clocks++;
+      if (cal) launched = 1'b1;
       if (clocks > SEARCH_WAIT) begin
         $display("reset test error: no search completed within %0d clocks", SEARCH_WAIT);
         $fatal(1);
       end
     end
+    repeat (4) @(negedge clk);
   endtask
 
   task automatic stop_clock(input real stopped_ns);

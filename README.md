@@ -96,18 +96,24 @@ nbq_cal (rtl/, synthesisable SystemVerilog) is the search that will let the macr
 | Port | Direction | Function |
 |---|---|---|
 | clk, rst_n | input | 32 MHz reference clock, asynchronous active-low reset |
-| start | input | a rising edge begins a search, ignored while one runs, while pd is high or in manual mode |
+| start | input | a rising edge begins a search and is ignored while one runs. An edge during pd or manual begins one once they fall if start is still high at the first clock after the fall |
 | pd | input | the macro's power-down, may be asynchronous to clk, aborts a search at once |
 | cmp | input | the comparator's decision, latched at a rising clock edge and read at the next one |
 | manual, code_in[4:0] | input | manual high puts code_in on code, as the code pins do today |
 | code[4:0] | output | the code to the DAC, held through power-down, 16 after reset |
 | cal, drive, swap, en, done | output | calibration mode, drive bit, comparator input swap, comparator enable, search complete |
 
-A search starts at code 16 and decides five bits, MSB first. After each code change it waits 8 drive periods (9.25 µs, 10 periods for the first code), which covers 1.8 time constants of the resonator at its highest Q (3.7 µs at Q 10.2) and the 2.5 µs of row code_step_settle_down. Each bit then takes a majority of four strobes, one per drive period, 9 clocks after the drive rises. The comparator's inputs are swapped on alternate periods and the logic takes cmp XOR swap, so the offset cancels in the vote. Node B positive at the strobe means the resonance lies below the drive frequency, so the code is too low and the bit is kept. A tie of two against two clears the bit. After the five bits (result k) the logic counts the positive decisions at every clock of the 19-clock halves over two periods at k and at k + 1, and keeps the code whose count is nearer 19, the count of a crossing on the strobe instant. The code already on the DAC is timed first with no new wait, so a search takes 74 drive periods (2741 clocks from the start edge to done, 85.7 µs). pd or manual drops cal, drive, swap and en and puts the last completed code on the pins at once, even with the clock stopped, and clears the search state two clocks later through a synchroniser.
+A search starts at code 16 and decides five bits, MSB first. After each code change it waits 8 drive periods (9.25 µs, 10 periods for the first code), which covers 1.8 time constants of the resonator at its highest Q (3.7 µs at Q 10.2) and the 2.5 µs of row code_step_settle_down. Each bit then takes a majority of four strobes, one per drive period, 9 clocks after the drive rises. The comparator's inputs are swapped on alternate periods and the logic takes cmp XOR swap, so the offset cancels in the vote. Node B positive at the strobe means the resonance lies below the drive frequency, so the code is too low and the bit is kept. A tie of two against two clears the bit. After the five bits (result k) the logic counts the positive decisions at clocks 1 to 18 of the 19-clock halves over two periods at k and at k + 1, and keeps the code whose count is nearer 17, the count of a crossing on the strobe instant. The strobe of clock 0 is taken on the edge where swap toggles, a race that no constraint can time, so it is not counted. It carries nothing, since the crossing lies between 0.25 and 18.75 clocks and that strobe always reads positive. The code already on the DAC is timed first with no new wait, and the other after 14 periods, so that its count is not pulled toward the first code's. A search takes 80 drive periods (2965 clocks from the start edge to done, 92.7 µs).
+
+Before it keeps a code the logic checks that the two timed codes straddle the target. The lower code must count at least 13 (unless it is code 0) and the upper code at most 21, and code 31 timed alone at least 13. A search that fails the check keeps the last completed code and leaves done low. This catches a clock that stopped with pd low during a vote, which leaves the resonator ringing off its drive and can turn a bit the wrong way. The clock must not stop while cal is high unless pd is raised first.
+
+pd or manual drops cal, drive, swap and en and puts the last completed code on the pins at once, even with the clock stopped. The search state is cleared two clocks later through a synchroniser, which lets it go five clocks after pd and manual fall. Its release chain has three flops, so that after a pd pulse shorter than a clock the synchroniser's output rises before the release falls and the output gating has no gap. The logic commits the result and raises done two clocks after the last drive period, and only if no abort is pending. A pd raised more than a clock before done restores the last completed code and leaves done low.
+
+A start edge seen while no search runs is kept as a request until the synchroniser lets the search go. So a start raised as pd or manual falls, also right after reset, begins one search about five clocks later, and so does a start raised during pd that is still high at the first clock after pd falls. A start that falls again during pd or manual is dropped.
 
 Three command benches of signoff/biquad.toml prove it, each once (no_corners) with its rows held at tt.
 
-- logic runs benches/logic/nbq_cal_bench.sv in Icarus. Its model of the resonator takes the transistor cutoff of each code from doc/records/code_map.csv (f_c = f-3dB / 1.150), Q from 6.9 to 10.2, node B 22 times the 5 mV drive at resonance, comparator offsets of ±3 mV, a comparator that chatters within 4° of the crossing, and a code that reaches the resonator 2.5 µs late and settles with the resonator's time constant. Its 70 cases cover every corner's map, targets between every pair of codes and beyond either end, pd, manual, start while busy, and a clock stopped in mid-search.
+- logic runs benches/logic/nbq_cal_bench.sv in Icarus. Its model of the resonator takes the transistor cutoff of each code from doc/records/code_map.csv (f_c = f-3dB / 1.150), Q from 6.9 to 10.2, node B 22 times the 5 mV drive at resonance, comparator offsets of ±3 mV, a comparator that chatters within 4° of the crossing, and a code that reaches the resonator 2.5 µs late and settles with the resonator's time constant. Its 117 cases cover every corner's map, targets between every pair of codes and beyond either end, pd, manual, start while busy, start as pd or manual falls (also right after reset), a clock stopped in mid-search and in votes, a comparator that sees the new swap on the edge where swap toggles, and pd raised in the last clocks of a search. It also sweeps the target over the tt map in 300 steps at Q 6.9, 8.6 and 10.2 and prints wrong_picks, the searches that keep the farther of the two codes that straddle the target, and wrong_picks_wide, those of them where one step exceeds 3%. These are figures and not failures, since one clock of timing cannot rank codes whose crossings lie under a clock apart. error_pct and error_low_pct give the largest distance of the code left on the pins from 1 MHz over the cases whose best code lies at 8 and above or under 8. A search that never raises done is judged at the code it leaves and counts at the bench's wait limit of 4000 clocks in search_us, so a broken search cannot read short.
 - reset runs benches/logic/nbq_cal_reset.sv in Icarus and counts unknown or floating output bits at every clock edge and input change from reset through searches, pd, manual mode and a stopped clock.
 - flow runs the kit's stock OpenROAD flow on sky130hd by flow/flow.py at 32 MHz, to a routed layout with filler cells, and times it at the slow (ss, 1.60 V, 100 °C) and the fast (ff, 1.95 V, −40 °C) Liberty, each alone, with a 5% derate on OpenROAD's extraction of the routed design. The flow runs no LVS, because its `make lvs` fails as installed. The power it prints is vectorless, at the typical Liberty, with every input toggling on a tenth of the clock cycles.
 
