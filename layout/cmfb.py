@@ -23,7 +23,10 @@ HEAD = 2.08
 
 # LAG AND TAIL GATE RESISTORS
 # Chains in the same array, right of the sense pair, with a segment length of their own
-LAG_SEGMENTS = 32
+# The lag chain takes the first LAG_SEGMENTS of its LAG_COLUMNS, the rest are dummies on vss, so that the
+# tail gate chain stays over the tail's gate strap.
+LAG_COLUMNS = 32
+LAG_SEGMENTS = 8
 TAIL_GATE_SEGMENTS = 16
 FILTER_SEGMENT_LENGTH = 37.5
 
@@ -126,9 +129,9 @@ def draw_resistors(cell, x0, y0):
     """
     sense_columns = 2 * SEGMENTS
     lag_first = sense_columns + 2
-    tail_first = lag_first + LAG_SEGMENTS + 1
+    tail_first = lag_first + LAG_COLUMNS + 1
     columns = tail_first + TAIL_GATE_SEGMENTS + 1
-    dummies = [0, sense_columns + 1, tail_first - 1, columns - 1]
+    dummies = [0, sense_columns + 1, *range(lag_first + LAG_SEGMENTS, tail_first), columns - 1]
     bottom = y0 + HEAD + 0.2 + 0.5
     sense_top = bottom + SEGMENT_LENGTH
     filter_top = bottom + FILTER_SEGMENT_LENGTH
@@ -270,12 +273,12 @@ def lag_capacitor(cell, x0, y0, tab):
 COUPLING_CAP_SIDE = 6.3
 
 
-def coupling_capacitor(cell, x0, y0, lag_x, gate_y):
+def coupling_capacitor(cell, x0, y0, lag_x, pin_x, gate_y):
     """xcc over the gain stage's tail, capm on lag and its met3 plate on gtail.
 
     A via3 row runs along the top edge of the capm under a met4 strip, which reaches the lag tab at
-    lag_x. The plate leaves by its right edge to a via stack on the tail's gate strap at gate_y.
-    Returns the lower y of the met4 strip, where the lag tab must begin.
+    lag_x on the left and the lag pin's riser at pin_x on the right. The plate leaves by its right edge
+    to a via stack on the tail's gate strap at gate_y. Returns the lower and upper y of the met4 strip.
     """
     side = COUPLING_CAP_SIDE
     box(cell, "capm", x0, y0, x0 + side, y0 + side)
@@ -287,14 +290,14 @@ def coupling_capacitor(cell, x0, y0, lag_x, gate_y):
     while x + 0.2 <= x0 + side - 0.14 + 1e-6:
         box(cell, "via3", x, top - 0.34, x + 0.2, top - 0.14)
         x = grid(x + 0.4)
-    box(cell, "met4", x0 + 0.075, top - 0.405, lag_x + 0.2, top - 0.075)
+    box(cell, "met4", min(x0 + 0.075, lag_x - 0.2), top - 0.405, pin_x + 0.2, top - 0.075)
 
     # gtail landing
     landing_x = grid(plate.right + 0.3)
     via1(cell, landing_x, gate_y)
     via2(cell, landing_x, gate_y)
     box(cell, "met3", plate.right - 0.1, gate_y - 0.165, landing_x + 0.165, gate_y + 0.165)
-    return top - 0.405
+    return top - 0.405, top - 0.075
 
 
 # MOS ROWS
@@ -471,8 +474,8 @@ def draw_gain(layout, cell, x, y):
         cover_stripes(cell, ends[-1])
     pair_right = left + 18 * finger + 0.29
 
-    # tail, eight fingers of 5 um
-    tail, tail_terms = mos(layout, "nfet_01v8", 5, 2, 8)
+    # tail, seven fingers of 5 um
+    tail, tail_terms = mos(layout, "nfet_01v8", 5, 2, 7)
     trans = db.DCplxTrans(1, 0, False, pair_right + 1.0, row_y)
     cell.insert(db.DCellInstArray(tail.cell_index(), trans))
     tail_terms = terminals(trans, tail_terms)
@@ -625,7 +628,8 @@ LAG_CAP_ORIGIN = (4.8, 19.05)
 COUPLING_CAP_ORIGIN = (46.8, 9.6)
 PIN_WIDTH = 0.6
 PIN_HEIGHT = 1.0
-PIN_X = {"outp": 0.55, "vcm": 2.45, "vbc": 3.4, "vss": 5.0, "vdd": 21.0, "lag": 63.6}
+# The lag pin's riser runs over the gain stage's vss ring, clear of the vdd ring of the loads.
+PIN_X = {"outp": 0.55, "vcm": 2.45, "vbc": 3.4, "vss": 5.0, "vdd": 21.0, "lag": 64.4}
 
 # CHANNEL
 # The vbc track keeps the 1.34 um that Magic asks between a capm and unrelated met3 from the
@@ -707,7 +711,7 @@ def draw(layout):
     # The lag capacitor's met4 tab runs down past the lag landing to the coupling capacitor's strip.
     lag_x = resistor["lag"][0]
     tail_gate_y = centre(gain["tail_gate"])[1]
-    strip_bottom = coupling_capacitor(cell, *COUPLING_CAP_ORIGIN, lag_x, tail_gate_y)
+    strip_bottom, strip_top = coupling_capacitor(cell, *COUPLING_CAP_ORIGIN, lag_x, PIN_X["lag"], tail_gate_y)
     cap = lag_capacitor(cell, *LAG_CAP_ORIGIN, (lag_x, min(strip_bottom, LAG_VIA3_Y - 0.165)))
 
     # VCM
@@ -726,17 +730,21 @@ def draw(layout):
     pins["vcm"] = vx
 
     # LAG
-    # The gain pair's lag line meets the resistor and a met3 link to the pin, which carries the
-    # landing of the capacitor's tab.
+    # The gain pair's lag line meets the resistor and rises to the lag capacitor's tab on met4.
     lag_left, ay = gain["lag_left"], gain["lag"][1]
     met2_wire(cell, lag_left, ay, lag_x, ay)
     met2_wire(cell, lag_x, ay, lag_x, drop_y)
     via2(cell, lag_x, ay)
-    met3_wire(cell, lag_x, ay, PIN_X["lag"], ay)
     met3_wire(cell, lag_x, ay, lag_x, LAG_VIA3_Y, width=0.38)
     via3(cell, lag_x, LAG_VIA3_Y)
-    via2(cell, PIN_X["lag"], ay)
-    met2_wire(cell, PIN_X["lag"], PIN_HEIGHT, PIN_X["lag"], ay)
+    # The pin rises to the coupling capacitor's met4 strip, which keeps the lag line two metals above
+    # the tail's gate strap.
+    strip_y = grid((strip_bottom + strip_top) / 2)
+    via2(cell, PIN_X["lag"], strip_y)
+    via3(cell, PIN_X["lag"], strip_y)
+    # met3 landing of the stacked vias, grown to the met3 minimum area
+    box(cell, "met3", PIN_X["lag"] - 0.25, strip_y - 0.25, PIN_X["lag"] + 0.25, strip_y + 0.25)
+    met2_wire(cell, PIN_X["lag"], PIN_HEIGHT, PIN_X["lag"], strip_y)
     pins["lag"] = PIN_X["lag"]
 
     # VBC

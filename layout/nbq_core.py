@@ -18,6 +18,7 @@ PORTS = ["inp", "inn", "outp", "outn", "vcm", "vbn", "vbp", "vbc", "vtune", "pdb
 # instance, module, block port to core net; Gm1 Gm2 Gm4 share node A's loads and sit together
 SUPPLIES = {"vdd": "vdd", "vss": "vss"}
 BIAS = {"vbp": "vbp", "vbn": "vbn", "vtune": "vtune"} | SUPPLIES
+# Each clamp sits right of its CMFB, so that their lag pins face each other across the gap.
 ROW = [
     ("xgm1", gm, {"inp": "inp", "inn": "inn", "outp": "ap", "outn": "an", "ctl": "ctla"} | BIAS),
     ("xgm2", gm, {"inp": "ap", "inn": "an", "outp": "an", "outn": "ap", "ctl": "ctla"} | BIAS),
@@ -25,21 +26,30 @@ ROW = [
     ("xgm3", gm, {"inp": "ap", "inn": "an", "outp": "outp", "outn": "outn", "ctl": "ctlb"} | BIAS),
     ("xcmfba", cmfb, {"outp": "ap", "outn": "an", "vcm": "vcm", "cmc": "cfba", "lag": "laga", "vbc": "vbc",
                       "pdb": "pdb"} | SUPPLIES),
-    ("xcmfbb", cmfb, {"outp": "outp", "outn": "outn", "vcm": "vcm", "cmc": "cfbb", "lag": "lagb", "vbc": "vbc",
-                      "pdb": "pdb"} | SUPPLIES),
     ("xclampa", clamp, {"a": "ap", "b": "an", "lag": "laga", "vcm": "vcm", "pdb": "pdb", "vbn": "vbn",
                         "vbc": "vbc"} | SUPPLIES),
+    ("xcmfbb", cmfb, {"outp": "outp", "outn": "outn", "vcm": "vcm", "cmc": "cfbb", "lag": "lagb", "vbc": "vbc",
+                      "pdb": "pdb"} | SUPPLIES),
     ("xclampb", clamp, {"a": "outp", "b": "outn", "lag": "lagb", "vcm": "vcm", "pdb": "pdb", "vbn": "vbn",
                         "vbc": "vbc"} | SUPPLIES),
 ]
+# LAG BRIDGES
+# A lag net is a high-impedance node that the gain stage amplifies, so it stays out of the channel, where
+# its drops would cross vdd, pdb and the load-gate lines. It joins its two pins on met3 at pin height.
+BRIDGED = {"laga", "lagb"}
+BRIDGE_Y = 0.5
+BRIDGE_WIDTH = 0.4
 CAPACITORS = {"ap": "ap", "an": "an", "outp": "outp", "outn": "outn", "vss": "vss"}
 
 # CHANNEL TRACKS
 # From the row down to the capacitors. The bias lines sit under a met4 shield on the upper vss track,
 # and the signal pairs run side by side on the lower tracks so that each pair's wiring is alike.
-TRACKS = ["vdd", "vbp", "vbn", "vtune", "vbc", "vss_shield", "pdb", "vcm", "laga", "lagb", "ctla", "cfba", "ctlb",
-          "cfbb", "inp", "inn", "ap", "an", "outp", "outn", "vss"]
+# A vss guard runs between the load-gate lines and the signal pairs, because an unequal coupling from a
+# line that follows vdd to the two sides of a pair is a differential supply path that no mismatch cancels.
+TRACKS = ["vdd", "vbp", "vbn", "vtune", "vbc", "vss_shield", "pdb", "vcm", "ctla", "cfba", "ctlb",
+          "cfbb", "vss_guard", "inp", "inn", "ap", "an", "outp", "outn", "vss"]
 WIDE = {"vdd": 1.6, "vss": 1.6, "vss_shield": 1.6}
+GUARDS = {"vss_shield": "vss", "vss_guard": "vss"}
 TRACK = 0.8
 SPACE = 0.8
 BLOCK_GAP = 4.0
@@ -48,7 +58,7 @@ DROP_SPACE = 0.3
 
 
 def net_of(track):
-    return "vss" if track == "vss_shield" else track
+    return GUARDS.get(track, track)
 
 
 def channel(top):
@@ -67,6 +77,8 @@ def drops_of(ports, mapping, trans, tracks, reach):
     runs = []
     for port, pin in ports.items():
         net = mapping[port]
+        if net in BRIDGED:
+            continue
         pin = trans * pin
         targets = [tracks[name][0] for name in TRACKS if net_of(name) == net]
         if not targets:
@@ -109,10 +121,22 @@ def draw(layout):
 
     tracks, channel_bottom = channel(0.0)
     runs = []
+    bridges = {}
     for instance, cell, ports, mapping, left in placed:
         trans = db.DCplxTrans(1, 0, False, left, 0)
         core.insert(db.DCellInstArray(cell.cell_index(), trans))
         runs += drops_of(ports, mapping, trans, tracks, "down")
+        for port, pin in ports.items():
+            if mapping[port] in BRIDGED:
+                bridges.setdefault(mapping[port], []).append((trans * pin).center().x)
+
+    # LAG BRIDGES
+    for net, xs in bridges.items():
+        if len(xs) != 2:
+            raise ValueError(f"{net}: a bridge joins two pins, not {len(xs)}")
+        for x in xs:
+            via_stack(core, "met2", "met3", x - 0.2, BRIDGE_Y - 0.2, x + 0.2, BRIDGE_Y + 0.2)
+        box(core, "met3", min(xs) - 0.2, BRIDGE_Y - BRIDGE_WIDTH / 2, max(xs) + 0.2, BRIDGE_Y + BRIDGE_WIDTH / 2)
 
     # CAPACITORS
     # The array is shifted along the row until none of its pin runs meets a run of another net.

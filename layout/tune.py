@@ -72,15 +72,15 @@ def draw(layout):
     pin_x = {}
 
     # DEVICES
-    tail, tail_terms = mos(layout, "nfet_01v8", 15, 4, 4, dummies=True)
+    tail, tail_terms = mos(layout, "nfet_01v8", 15, 4, 2, dummies=True)
     sink, sink_terms = mos(layout, "nfet_01v8", 5, 2, 2, dummies=True)
-    replica, replica_terms = mos(layout, "nfet_01v8_lvt", 3, 1, 2)
+    replica, replica_terms = mos(layout, "nfet_01v8_lvt", 3, 1, 1)
     dummy, dummy_terms = mos(layout, "nfet_01v8_lvt", 3, 1, 1)
     degeneration, degeneration_terms = mos(layout, "nfet_01v8_lvt", 1.5, 4, 1)
     switch, switch_terms = mos(layout, "nfet_01v8", 1, 0.15, 1)
-    tail_width = mos_width(4, 6)
+    tail_width = mos_width(4, 4)
     sink_width = mos_width(2, 4)
-    replica_width = mos_width(1, 2)
+    replica_width = mos_width(1, 1)
     dummy_width = mos_width(1, 1)
     degeneration_width = mos_width(4, 1)
     switch_width = mos_width(0.15, 1)
@@ -94,7 +94,9 @@ def draw(layout):
     xs_y = snap(row_top + 0.8)
     tail_bottom = snap(xs_y + TRACK / 2 + CLEAR)
     tail_top = snap(tail_bottom + 15)
-    sink_left = snap(row_left + tail_width + CLEAR)
+    # The sink stands a six-finger width right of the tail's start, which leaves the replica row below
+    # room for its pins left of vbc.
+    sink_left = snap(row_left + mos_width(4, 6) + CLEAR)
     # The vbc riser passes between the sink and the vbn riser on the ring's right side.
     ring_right = snap(sink_left + sink_width + LINE + PIN_SPACE + PIN)
     ring_top = snap(tail_top + 1.0)

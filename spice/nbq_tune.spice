@@ -2,9 +2,10 @@
 .subckt nbq_tune itune vcm vbn vbc vtune pd vdd vss
 
 * HALF-CELL REPLICA
-* gate at vcm and one tail, so xs sits where the cell sources sit
-xmr vdd vcm xs vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xmrt xs vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+* gate at vcm and half a tail, so xs sits where the cell sources sit
+* Half of each device at the cell's current density gives the same source voltage for half the current.
+xmr vdd vcm xs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrt xs vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 * I(code)/3 sinks itune; two fingers of the vbc diode, since a third of a tail is no whole 15 um finger
 xmrti xs vbc vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
