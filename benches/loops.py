@@ -83,7 +83,7 @@ def run():
                 transconductance = curve[0] * 1e3
                 if code == trimmed:
                     figures[f"loop_gm_{loop}_ua_mv"] = transconductance
-                    figures[f"zero_{loop}_khz"] = measure.doublet_zero(freq, curve, crossing / 10) / 1e3
+                    figures[f"zero_{loop}_khz"] = measure.doublet_zero(freq, curve, crossing / 3) / 1e3
                 if code in CODES:
                     figures[f"pm_{loop}_code{code}_deg"] = margin
                     figures[f"ugf_{loop}_code{code}_mhz"] = crossing / 1e6
