@@ -45,7 +45,7 @@ SWITCHES = [
 ]
 
 # tracks of the channel between the rings, bottom to top
-CHANNEL = ["vbn", "vbp", "vbc", "vbd", "pd", "pdb"]
+CHANNEL = ["vbpc", "vbn", "vbp", "vbc", "vbd", "pd", "pdb"]
 
 
 def strap_via(cell, gate, x):
@@ -73,6 +73,7 @@ def draw(layout):
     unit_dummy, unit_dummy_terms = mos(layout, "nfet_01v8", 1, 4, 1)
     mirror, mirror_terms = mos(layout, "nfet_01v8", 15, 4, 8, dummies=True)
     tail_copy, tail_copy_terms = mos(layout, "nfet_01v8", 5, 2, 4, dummies=True)
+    cascode, cascode_terms = mos(layout, "nfet_01v8_lvt", 10, 1, 4)
     n_off, n_off_terms = mos(layout, "nfet_01v8", 1, 0.15, 1)
     n_inverter, n_inverter_terms = mos(layout, "nfet_01v8", 0.5, 0.15, 1)
     switch2, switch2_terms = mos(layout, "nfet_01v8", 2, 0.15, 1)
@@ -88,8 +89,8 @@ def draw(layout):
     small = mos_width(0.15, 1)
 
     # FLOORPLAN
-    # From the bottom: pins, the NMOS ring with the vbn, vbp and vbc mirrors, the channel, the PMOS
-    # ring on the DAC diode, and the DAC ring with its switches at the right end.
+    # From the bottom: pins, the NMOS ring with the vbn, vbp and vbc mirrors and the vbp cascode, the
+    # channel, the PMOS ring on the DAC diode, and the DAC ring with its switches at the right end.
     n_ring_bottom = 2.4
     n_bottom = snap(n_ring_bottom + CLEAR)
     n_ring_top = snap(n_bottom + 15 + 0.51 + CLEAR)
@@ -109,7 +110,7 @@ def draw(layout):
     dac_top = snap(upper_a_bottom + 1 + 0.51 + CLEAR)
 
     # NMOS MIRRORS
-    # xmn and xmnl share one row on vbn, drains vbn|vbp|vbp|vbn.
+    # xmn and xmnl share one row on vbn, drains vbn|vbpc|vbpc|vbn.
     mirror_x = snap(LEFT + CLEAR)
     mirror_n = put(mirror, mirror_terms, mirror_x, n_bottom)
     tail_copy_x = snap(mirror_x + mos_width(4, 10) + 0.8)
@@ -120,6 +121,8 @@ def draw(layout):
     vbn_off = put(n_off, n_off_terms, n_off_x[0], n_bottom)
     vbc_off = put(n_off, n_off_terms, n_off_x[1], n_bottom)
     inverter_n = put(n_inverter, n_inverter_terms, inverter_x, n_bottom)
+    cascode_x = snap(inverter_x + 6.0)
+    cascode_n = put(cascode, cascode_terms, cascode_x, n_bottom)
 
     # PMOS DIODES
     # The DAC diode and its copies share one diffusion with drains dac|vbn|vbc|dac|vbn on the even
@@ -220,15 +223,31 @@ def draw(layout):
 
     # VBN AND VBP MIRRORS
     vbn_outer, vbp_left, vbp_right, vbn_inner = sorted(mirror_n["drain"], key=lambda s: s.left)
-    for stripe, net in ((vbn_outer, "vbn"), (vbp_left, "vbp"), (vbp_right, "vbp"), (vbn_inner, "vbn")):
+    for stripe, net in ((vbn_outer, "vbn"), (vbp_left, "vbpc"), (vbp_right, "vbpc"), (vbn_inner, "vbn")):
         stripe_via(cell, stripe)
         up(net, centre_x(stripe), centre_y(stripe))
-    pin("vbp", centre_x(vbp_left), centre_y(vbp_left))
     mirror_gate = mirror_n["gate"][0]
     vbn_x = snap(mirror_x + 4 * unit_pitch + 0.29 + 2.0)
     strap_via(cell, mirror_gate, vbn_x)
     up("vbn", vbn_x, centre_y(mirror_gate), PIN)
     pin("vbn", vbn_x, centre_y(mirror_gate))
+
+    # VBP CASCODE
+    # Its gate takes vref from the lower DAC channel on met3, which crosses the DAC's met2 tracks.
+    for stripe in cascode_n["source"]:
+        stripe_via(cell, stripe)
+        up("vbpc", centre_x(stripe), centre_y(stripe))
+    for stripe in cascode_n["drain"]:
+        stripe_via(cell, stripe)
+        up("vbp", centre_x(stripe), centre_y(stripe))
+    vbp_drain = sorted(cascode_n["drain"], key=lambda s: s.left)[0]
+    pin("vbp", centre_x(vbp_drain), centre_y(vbp_drain))
+    cascode_gate = cascode_n["gate"][0]
+    vref_x = snap(cascode_x + mos_width(1, 4) + 0.6)
+    box(cell, "met1", cascode_gate.left, cascode_gate.bottom, snap(vref_x + 0.16), cascode_gate.top)
+    via_stack(cell, "met1", "met3", snap(vref_x - 0.15), cascode_gate.bottom, snap(vref_x + 0.15), cascode_gate.top)
+    vline(cell, "met3", vref_x, centre_y(cascode_gate), bus_b["vref"])
+    via_stack(cell, "met2", "met3", snap(vref_x - 0.3), snap(bus_b["vref"] - BUS / 2), snap(vref_x + 0.3), snap(bus_b["vref"] + BUS / 2))
 
     # VBC DIODE
     for stripe in tail_copy_n["drain"]:

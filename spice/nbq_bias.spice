@@ -43,7 +43,11 @@ xmnoff vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 * VBP DIODE
 * A copy of one tail on vbn feeds the fixed-load diode, so the loads follow the tails at wake-up and
 * no lead current is pushed through the clamps into the vcm pin. Each unit carries I(code)/3.
-xmnl vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xmnl vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+* The cascode holds the copy's drain at 0.13 to 0.21 V over the corners whatever vdd does, so that the
+* fixed loads follow the tails with vdd and the common-mode loads carry little of the supply's change.
+* Its gate is on vref, which leaves it 0.17 V at ss_cold and code 31, where vbp sits near 0.3 V.
+xmnlc vbp vref vbpc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xmpl vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 xmpoff vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
