@@ -12,7 +12,9 @@ the datasheet of the third release were reviewed by another such reviewer
 (R24 to R28). A review of the signed-off macro and of the plan beyond the
 specification gave R29 to R33, a reviewer who had no part in the common-mode
 gain stage and the latching release read that change (R34 to R36), and
-building it raised R37 to R44.
+building it raised R37 to R44. A review of that change gave R45 to R48, a
+reviewer who had no part in the calibration logic read it as built (R49 to
+R53), and building the repairs raised R54 to R56.
 
 Cases
 -----
@@ -566,15 +568,16 @@ the extracted core, bias and tune.
        reads 47.7 dB and the median 55.5 dB, against 53.1 dB and 58.8 dB
        before the gain stage, and at ss_cold_passives_low the worst reads
        44.8 dB against 50.3 dB. The stretch figure at 1 MHz is missed in one
-       sample (49.6 dB). The worst samples dip between 100 and 500 kHz, where
-       the common-mode loop has the least gain, since the lag filter loads
-       the sense node there. The same samples on the schematic read 51.8 dB
-       before and after the change, and a lag resistor twice as long did
-       not help on the schematic.
+       sample (49.6 dB). The worst samples dip between 100 and 500 kHz. The
+       same samples on the schematic read 51.8 dB before and after the
+       change, and a lag resistor twice as long did not help on the
+       schematic. The cause first written here, the lag filter loading the
+       sense node, was wrong: the wiring's coupling from the load-gate lines
+       into the lag nets set it (R45).
      - Medium
-     - Open. The specification's 40 dB holds with 7.7 dB to spare at tt and
-       4.8 dB at the crossing.
-     - Rows psrr and psrr_crossing, 20 samples each; stretch row psrr_1meg.
+     - Closed by R45 as far as the wiring goes.
+     - Rows psrr, psrr_crossing and psrr_margin, 20 samples each; stretch row
+       psrr_1meg.
    * - R44
      - A sample's common-mode correction now takes the slow path of the loops,
        and the common mode moves Gm4's degeneration by about 0.18% of the gain
@@ -584,8 +587,7 @@ the extracted core, bias and tune.
        high slow the doublet (doc/crossings.md). The specification's 5 µs
        holds the nominal corners, which read 2.46 µs at worst.
      - Medium
-     - Open. A higher zero would speed the correction, and the plan's range of
-       70 to 170 kHz and the lag filter's area stand against it.
+     - Closed by R46, which raised the zero.
      - Row wake_settle at every corner without mismatch. The samples at the
        crossings ran in ``make crossings`` only.
 
@@ -596,3 +598,182 @@ from 2 ns to 1 µs, slow pd edges of 1 and 5 µs, a 1.8 V overdrive and a
 0.5 V input common-mode shift, supply steps within the range, and xmrti's
 current (5.5% under I/3 at ss_cold and code 31, about 1 mV on the replica
 source).
+
+
+Review of the gain-stage repairs and of the calibration logic
+-------------------------------------------------------------
+
+R45 to R48 come from a review of the common-mode gain stage and the latching
+release as landed, entered here under the project's numbers. R49 to R53 come
+from one reviewer who had no part in the calibration logic, who read the
+specification, the plan and the logic as built and showed each fault in an
+Icarus run of the logic's own resonator model. R54 and R55 came up while the
+repairs were built. R56 changes nbq_bias inside the block, with its ports and
+the plan's bias scheme as they were. Unless a case says otherwise, its figures come from
+``signoff sim`` of the named bench on the extracted core, bias and tune, and
+the logic's figures from Icarus with the resonator model fed by
+doc/records/code_map.csv.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R45
+     - tt, mismatch sample 7: the rejection read 47.7 dB at 500 kHz and
+       missed the stretch figure at 1 MHz (49.6 dB). The extraction put
+       11.5 fF from ctla and 3.2 fF from cfba on lagb, a 1.3 MΩ, 4.8 pF node
+       that the gain stage amplifies about five times
+       (doc/failures/lag_supply_coupling.md).
+     - Medium
+     - Each clamp sits beside its CMFB and each lag net is a short met3
+       bridge between its two pins, off the channel, and a vss guard track
+       runs between the load-gate tracks and the signal tracks. The routed
+       coupling of each lag net to vdd-following lines fell from 26.4 fF to
+       about 1.1 fF. The guard also evened the cfbb track's coupling into
+       node A (5.50 and 1.17 fF to ap and an, now 1.05 fF each). The worst
+       sample then read 48.6 dB, set by the common-mode loads' mismatch and
+       no longer by the wiring, and the cascode of R56 brought it over 50 dB
+       (doc/failures/supply_rejection_dc_mismatch.md).
+     - Project row psrr_margin (20 samples at tt, 50 dB); stretch row
+       psrr_1meg, met in every sample.
+   * - R46
+     - The doublet's zero at 94 to 165 kHz left a common-mode tail of about
+       1.2 µs that mismatch turns into differential settling. The 20 tt
+       samples settled in 1.87 to 3.66 µs, and up to 4.93 µs at a crossing
+       (doc/failures/doublet_slow_tail.md).
+     - Medium
+     - The lag resistor is cut to 0.33 MΩ, with the 4.8 pF and the 80 fF
+       kick capacitor kept, so the zero reads 201 to 360 kHz over the seven
+       corners. A later or earlier lag reset did not help and the delay is
+       kept. The step back from code 31 to 0 pays for it (R48).
+     - Project row wake_settle_mismatch (20 samples at tt, 3.0 µs) and the
+       samples at the crossings in doc/crossings.md.
+   * - R47
+     - idd read 191.9 µA at tt and two of the 20 tt samples 202.6 and
+       203.1 µA, while loop_gm stood 21% over its 0.15 µA/mV
+       (doc/failures/supply_current_margin.md).
+     - Medium
+     - The gain stage's tail has seven fingers of the vbc diode (7/6
+       I(code)), and nbq_tune's replica runs at half a tail with half of
+       each device. Cutting the release detector's reference after release
+       and halving the vbp chain saved more, but the first left the clamps
+       open on a supply ramp with pd low and the second took the wake-up
+       excursion to 101.7 mV, so neither was kept.
+     - Project row idd_mismatch (20 samples at tt, 200 µA), rows idd and
+       loop_gm.
+   * - R48
+     - The step back from code 31 to 0 had no row and settled in up to
+       2.02 µs, while the search steps the code down and must wait for it.
+     - Low
+     - A project row at every corner. With the faster doublet of R46 the
+       step back overshoots by about 2% and reads 2.46 µs at ss_hot against
+       2.5 µs. The search's settling wait (8 drive periods, 9.25 µs) covers
+       the row's 2.5 µs and 1.8 time constants of the resonator at Q 10.2.
+     - Project row code_step_settle_down.
+   * - R49
+     - A start raised as pd or manual falls, as one register write does,
+       was lost: the start edge passed its synchroniser two clocks before
+       the abort released the search, so no search ran and done stayed high
+       from the search before. After reset the macro stayed at code 16,
+       43% off at ff_cold.
+     - High
+     - A start edge seen while no search runs is kept as a request until
+       the abort lets the search go.
+     - Row cal_logic_failures, cases of start as pd and as manual fall,
+       also right after reset.
+   * - R50
+     - A clock stopped for 2 µs with pd low in a vote of the first bit
+       (ss_hot, Q 8.6) tied the vote and returned code 15, 18% off, with done
+       high.
+     - Medium
+     - Before it keeps a code the logic checks that the two timed codes
+       straddle the target, and otherwise keeps the last completed code
+       with done low. The README says that the clock must not stop while
+       cal is high unless pd is raised first.
+     - Row cal_logic_failures, cases of a clock stopped in votes.
+   * - R51
+     - The crossing count took the strobe of the edge on which swap
+       toggles, a race that no constraint times. With a comparator that sees
+       the new swap, 122 of 300 targets at Q 10.2 kept the farther code, up
+       to 3.1% worse.
+     - Medium
+     - The count starts at clock 1, with 17 as the crossing's count. The
+       strobe of clock 0 always reads positive and carries nothing.
+     - Row cal_logic_failures, cases of a comparator that sees the new
+       swap.
+   * - R52
+     - The second timed code waited 8 drive periods, so its count was
+       pulled towards the first code's by about one clock, and at tt scaled
+       by 1.23 the search kept a code 1.9% off where 1.87% lay beside it.
+     - Low
+     - The second timed code waits 14 periods, and a search takes
+       2965 clocks (92.7 µs). Over a sweep of 900 targets the farther code
+       is kept 49 times (13 where one step exceeds 3%) against 58 (24)
+       before, since one clock of timing cannot rank codes whose crossings
+       lie under a clock apart.
+     - Row cal_logic_time and the printed figures wrong_picks and
+       wrong_picks_wide of the logic bench. The distance from the trimmed
+       code is held in ngspice by the cal bench when the macro is joined.
+   * - R53
+     - pd raised in the last two clocks of a search let it complete with
+       done high, and after a pd pulse shorter than a clock the abort's two
+       synchroniser flops could hand over on one edge, leaving a gap in the
+       output gating.
+     - Low
+     - The result and done are committed two clocks after the last drive
+       period and only if no abort is pending, and the release chain has
+       three flops. A pd in the last clock still lets the search complete,
+       which the README states.
+     - Row cal_logic_failures, cases of pd in the last clocks; row
+       cal_reset_unknowns.
+   * - R54
+     - The bias and the tune replica draw about 55 µA at tt against the 25 µA
+       of the plan's supply budget, so the budget's cell, CMFB and gain-stage
+       lines leave no room under 180 µA.
+     - Low
+     - None in this change. idd reads 182.9 µA at tt, 2.9 µA over the aim
+       and 17 µA under the limit, and the fourth-order macro's budget must
+       count the bias at its built value.
+     - Rows idd and idd_mismatch.
+   * - R55
+     - The loops bench looked for the doublet's floor below a tenth of each
+       loop's crossover. Loop B crosses at only 2 to 3 MHz at the trimmed
+       code, so with the zero near 300 kHz its figure read 139 kHz at
+       ff_cold where loop A read 329 kHz from the same CMFB cell.
+     - Low
+     - The bench looks up to a third of the crossover, where both loops
+       read the same zero within 7%.
+     - The loops bench's zero_a_khz and zero_b_khz in the datasheet's corner
+       tables.
+   * - R56
+     - With the lag nets guarded, the worst of the 20 tt samples still read
+       48.6 dB against psrr_margin's 50 dB. A deck of the schematic with 1 mV
+       on one device at a time showed the common-mode loads (w = 4, l = 1)
+       as the most sensitive devices, and their current moving with vdd
+       because the vbp copy xmnl has its drain on vbp, which follows vdd.
+       Loads of four times the area met the rejection (52.3 dB) but cut
+       loop_gm to 0.124 µA/mV and cm_pm to 63.4°, or with matching diodes
+       to 50.3° (doc/failures/supply_rejection_dc_mismatch.md).
+     - Medium
+     - An lvt cascode (xmnlc, gate on vref) holds the copy's drain at 0.13
+       to 0.21 V whatever vdd does, and the fixed loads' rise with vdd falls
+       from 14.4% to 8.0% per volt against the tails' 6.4%. The worst sample
+       reads 50.9 dB, with little margin, since the extracted median stayed
+       near 56 dB and another mismatch path sets most samples. The static
+       common-mode error and the settling after the step from code 0 to 31
+       grew (1.19 µs at ss_hot against 0.61 µs), for a reason not found.
+     - Project rows psrr_margin, wake_cm_mismatch and code_step_settle, and
+       the samples at the crossings in doc/crossings.md.
+
+The reviewer of the logic also checked and found to hold: the sign of the
+bit against the filter's transfer (Gm2 inverts, so node B leads the drive by
+90° at resonance and is positive at the strobe when the code is too low), the
+strobe at clock 9 with the comparator's one clock of latency, the offset's
+cancellation over swapped periods and the harmlessness of a tied vote, both
+ends of the code range, the widths of the counters, the search time, and pd
+and manual in mid-search with the clock running or stopped.

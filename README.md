@@ -14,9 +14,9 @@ nunatak-biquad is the channel-select filter of a zero-IF Bluetooth Low Energy re
  iref, code4..0, pd -+-> nbq_bias (reference, DAC) --> nbq_tune (replica, vtune)
 ```
 
-Each transconductor (nbq_gm) is an nfet_01v8_lvt pair with triode degeneration between its sources and pfet_01v8 loads. The degeneration gate comes from a replica in nbq_tune, so the degeneration conductance follows the trimmed current as the pair's gm does, and Q holds while the code moves Gm. Each node pair has its own common-mode feedback (nbq_cmfb), which steers a third of each load. A diode-loaded error pair sets the loop's crossover, and a gain stage beside it, which sees the sense node through a lag filter (1.3 MΩ and 4.8 pF returned to vcm), gives the loop about five times that gain below a zero near 120 kHz.
+Each transconductor (nbq_gm) is an nfet_01v8_lvt pair with triode degeneration between its sources and pfet_01v8 loads. The degeneration gate comes from a replica in nbq_tune, so the degeneration conductance follows the trimmed current as the pair's gm does, and Q holds while the code moves Gm. Each node pair has its own common-mode feedback (nbq_cmfb), which steers a third of each load. A diode-loaded error pair sets the loop's crossover, and a gain stage beside it, which sees the sense node through a lag filter (0.33 MΩ and 4.8 pF returned to vcm), gives the loop about four times that gain below a zero near 250 kHz.
 
-The DAC feeds one PMOS diode, which sets the tails (vbn), the CMFB tails (vbc) and the tune current. The fixed loads are biased from a copy of one tail, so they follow the tails when the macro wakes. In power-down the mirrors are cut, vtune goes to vss, the load gates go to vdd, the iref path opens and both node pairs are clamped to vcm (nbq_clamp). Each clamp lets go once a copy of the tail current beats a reference from vbc, that is when the tails carry about 80% of their current, and the release then latches until pd rises again, so that a code step cannot close the clamps. Each clamp also holds its CMFB's lag capacitor at zero until about 0.5 µs after the release, so that the gain stage starts once the tails have settled. The reference current must be present before pd falls.
+The DAC feeds one PMOS diode, which sets the tails (vbn), the CMFB tails (vbc) and the tune current. The fixed loads are biased from a copy of one tail, so they follow the tails when the macro wakes. A cascode holds that copy's drain near the tails' source-drain voltage, so that the fixed loads follow the tails with vdd too. In power-down the mirrors are cut, vtune goes to vss, the load gates go to vdd, the iref path opens and both node pairs are clamped to vcm (nbq_clamp). Each clamp lets go once a copy of the tail current beats a reference from vbc, that is when the tails carry about 80% of their current, and the release then latches until pd rises again, so that a code step cannot close the clamps. Each clamp also holds its CMFB's lag capacitor at zero until about 0.5 µs after the release, so that the gain stage starts once the tails have settled. The reference current must be present before pd falls.
 
 ## Ports
 
@@ -36,39 +36,51 @@ Every figure below comes from one `signoff run signoff/biquad.toml` in .ci/run o
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
-| f3db | 0.95 to 1.05 MHz | 0.990 to 1.014 MHz | ss_cold, ss_cold_passives_low | extracted |
-| ripple | 0.2 to 0.8 dB | 0.414 to 0.546 dB | ff_hot_low_supply, ss_cold | extracted |
-| response_tt | ≤ 0.5 dB | 0.074 dB | tt | extracted |
-| response | ≤ 1.0 dB | 0.300 dB | ss_cold_passives_low | extracted |
-| psrr, 20 mismatch samples | ≥ 40 dB | 47.7 dB | tt | extracted |
-| psrr_crossing (project), 20 samples | ≥ 40 dB | 44.8 dB | ss_cold_passives_low | extracted |
-| psrr_1meg (stretch) | ≥ 50 dB | 49.6 dB, missed in 1 of 20 samples | tt | extracted |
+| f3db | 0.95 to 1.05 MHz | 0.984 to 1.011 MHz | ss_cold_passives_low, ff_cold | extracted |
+| ripple | 0.2 to 0.8 dB | 0.410 to 0.543 dB | ff_hot_low_supply, ss_cold | extracted |
+| response_tt | ≤ 0.5 dB | 0.077 dB | tt | extracted |
+| response | ≤ 1.0 dB | 0.262 dB | ss_cold_passives_low | extracted |
+| psrr, 20 mismatch samples | ≥ 40 dB | 50.9 dB | tt | extracted |
+| psrr_margin (project), 20 samples | ≥ 50 dB | 50.9 dB | tt | extracted |
+| psrr_crossing (project), 20 samples | ≥ 40 dB | 46.5 dB | ss_cold_passives_low | extracted |
+| psrr_1meg (stretch), 20 samples | ≥ 50 dB | 52.6 dB | tt | extracted |
 | hd3 | ≤ −40 dBc | −52.8 dBc | ff_cold | extracted |
-| wake_settle | ≤ 5 µs | 2.46 µs | ss_cold_passives_low | extracted |
-| wake_cm | ≤ 10 mV | 1.68 mV | ff_hot | extracted |
-| wake_cm_high_supply (project) | ≤ 5 mV | 1.68 mV | ff_hot | extracted |
-| wake_excursion (project) | ≤ 100 mV | 53.5 mV | ss_hot | extracted |
-| wake_cm_mismatch (project), 20 samples | ≤ 10 mV | 4.17 mV | tt | extracted |
-| idd | ≤ 200 µA | 191.9 µA | tt | extracted |
+| wake_settle | ≤ 5 µs | 2.59 µs | ff_cold | extracted |
+| wake_settle_mismatch (project), 20 samples | ≤ 3.0 µs | 2.62 µs | tt | extracted |
+| wake_cm | ≤ 10 mV | 2.12 mV | ss_hot | extracted |
+| wake_cm_high_supply (project) | ≤ 5 mV | 1.20 mV | ff_hot | extracted |
+| wake_excursion (project) | ≤ 100 mV | 54.1 mV | ss_hot | extracted |
+| wake_cm_mismatch (project), 20 samples | ≤ 10 mV | 7.46 mV | tt | extracted |
+| idd | ≤ 200 µA | 182.5 µA | tt | extracted |
+| idd_mismatch (project), 20 samples | ≤ 200 µA | 189.6 µA | tt | extracted |
 | ipd | ≤ 500 nA | 158 nA | ff_hot | extracted |
 | ipd_total (vdd and iref pins) | ≤ 500 nA | 159 nA | ff_hot | extracted |
-| cm_pm, codes 0 and 31 | ≥ 55° | 69.0° | ff_cold | extracted |
-| loop_gm (project), trimmed code | ≥ 0.15 µA/mV | 0.182 µA/mV | tt | extracted |
+| cm_pm, codes 0 and 31 | ≥ 55° | 72.2° | ff_cold | extracted |
+| loop_gm (project), trimmed code | ≥ 0.15 µA/mV | 0.166 µA/mV | tt | extracted |
 | code_step_clamp (project) | ≤ 25% of vdd | 0.0044% | ff_hot | extracted |
-| code_step_settle (project), 0 to 31 | ≤ 1.5 µs | 0.60 µs | ss_hot | extracted |
+| code_step_settle (project), 0 to 31 | ≤ 1.5 µs | 1.19 µs | ss_hot | extracted |
+| code_step_settle_down (project), 31 to 0 | ≤ 2.5 µs | 2.13 µs | ss_hot | extracted |
 | noise (stretch) | ≤ 250 µVrms | 265 µVrms, missed | ff_hot_low_supply | extracted |
-| loss_a (project) | ≤ 8% of Gm | 7.56% | tt | extracted |
-| loss_b (project) | ≤ 5% of Gm | 4.01% | tt | extracted |
-| model_f3db | ≤ 3% | 0.48% | ff_hot_low_supply | model against extracted |
-| model_ripple (project) | 0.2 to 0.8 dB | 0.412 to 0.545 dB | ff_hot_low_supply, ss_cold | model |
+| loss_a (project) | ≤ 8% of Gm | 7.74% | tt | extracted |
+| loss_b (project) | ≤ 5% of Gm | 4.00% | tt | extracted |
+| model_f3db | ≤ 3% | 0.47% | ff_cold | model against extracted |
+| model_ripple (project) | 0.2 to 0.8 dB | 0.408 to 0.542 dB | ff_hot_low_supply, ss_cold | model |
+| cal_logic_failures (project), 117 cases | 0 | 0 | once | RTL in Icarus against the resonator model |
+| cal_logic_error (project), best code 8 and above | ≤ 3% | 1.27% | once | RTL against the resonator model |
+| cal_logic_error_low (project), best code under 8 | ≤ 4% | 2.24% | once | RTL against the resonator model |
+| cal_logic_time (project) | ≤ 100 µs | 92.75 µs | once | RTL in Icarus |
+| cal_reset_unknowns (project) | 0 | 0 of 23 475 samples | once | RTL in Icarus |
+| flow_route_drc (project) | 0 | 0 | once | routed sky130hd layout |
+| flow_setup_slow, flow_hold_slow (project) | ≥ 0 ns | 12.45 ns, 0.477 ns | ss, 1.60 V, 100 °C | routed, OpenROAD extraction |
+| flow_setup_fast, flow_hold_fast (project) | ≥ 0 ns | 14.80 ns, 0.177 ns | ff, 1.95 V, −40 °C | routed, OpenROAD extraction |
 
-The same run of `signoff run signoff/core.toml` signs off the three drawn blocks with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netgen, and its row f3db at 0.990 MHz at worst (ss_cold) on the extracted netlists. Its verdict is SIGNOFF PASS. Its planted layout fault (a missing via on the degeneration gates) is caught by LVS.
+The same run of `signoff run signoff/core.toml` signs off the three drawn blocks with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match in netgen, and its row f3db at 0.996 to 1.011 MHz (ss_hot, ff_cold) on the extracted netlists. Its verdict is SIGNOFF PASS. Its planted layout fault (a missing via on the degeneration gates) is caught by LVS.
 
-The response bench picks code 12 at tt, 12 at ss_cold, 26 at ss_hot, 4 at ff_cold, 12 at ff_hot, 13 at ff_hot_low_supply and 6 at ss_cold_passives_low. The stretch row noise is printed only and gates nothing. It reads 225 µVrms at tt. The stretch row psrr_1meg is missed in one of its 20 samples, and the supply rejection with mismatch is lower than before the common-mode gain stage (median 55.5 dB at tt against 58.8 dB), which doc/design_review.rst keeps open as R43. The supply current is only held at tt, where it reads 191.9 µA against 200 µA. It reaches 309 µA at ss_hot with code 26.
+The response bench picks code 12 at tt, 12 at ss_cold, 25 at ss_hot, 4 at ff_cold, 12 at ff_hot, 13 at ff_hot_low_supply and 5 at ss_cold_passives_low. The stretch row noise is printed only and gates nothing. It reads 225 µVrms at tt. The supply current is only held at tt, where it reads 182.5 µA, 2.5 µA over the 180 µA aimed at. It reaches 286 µA at ss_hot with code 25. The worst supply-rejection sample (sample 11) reads 50.9 dB, while the median of the 20 samples stays near 56 dB, so another mismatch path sets most samples (doc/design_review.rst, R56).
 
-The common-mode loops bench prints each loop's transconductance at the trimmed code and the zero of its lag doublet. Node B's loop, the weaker, reads 0.136 µA/mV (ff_cold) to 0.238 µA/mV (ss_hot) over the corners, since it follows the trimmed current, and the zeros lie between 94 kHz (ss_hot) and 165 kHz (ss_cold_passives_low). The row loop_gm holds the typical corner, where wake_cm_mismatch holds the mismatch. The code-step bench steps the code from 0 to 31 and back with pd low and 100 mV held, then one code either side of the trimmed code. The clamps stay open at every corner, and the output settles 0.42 to 0.60 µs after the step up and 1.04 to 2.02 µs after the step back to 0, which has no row.
+The common-mode loops bench prints each loop's transconductance at the trimmed code and the zero of its lag doublet. Node B's loop, the weaker, reads 0.123 µA/mV (ss_cold_passives_low) to 0.213 µA/mV (ss_hot) over the corners, since it follows the trimmed current, and the zero lies between 202 kHz (ss_hot) and 360 kHz (ss_cold_passives_low). The row loop_gm holds the typical corner, where wake_cm_mismatch holds the mismatch. The code-step bench steps the code from 0 to 31 and back with pd low and 100 mV held, then one code either side of the trimmed code. The clamps stay open at every corner, and the output settles 0.58 to 1.19 µs after the step up and 0.76 to 2.13 µs after the step back to 0.
 
-The model bench prints both node losses at every corner. Node A reads 7.46% to 9.01% of Gm (7.56% at tt) and node B 3.72% to 4.80% (4.01% at tt), both within ±1.5% of their tt value, while node A is over the 8% of the tt budget at ss_hot, ff_hot_low_supply and ss_cold_passives_low. The rows hold tt only. The ripple at tt reads 0.506 dB with the redrawn CMFB, inside 0.4 to 0.6 dB, so CA and CB keep their sizes.
+The model bench prints both node losses at every corner. Node A reads 7.58% to 9.17% of Gm (7.74% at tt) and node B 3.71% to 4.88% (4.00% at tt), both within ±1.5% of their tt value, while node A is over the 8% of the tt budget at ss_hot, ff_hot, ff_hot_low_supply and ss_cold_passives_low. The rows hold tt only. The ripple at tt reads 0.503 dB, inside 0.4 to 0.6 dB, so CA and CB keep their sizes.
 
 The crossings of the specification's ranges were run once outside CI on the extracted blocks (`make crossings`, doc/crossings.md), with the 20 mismatch samples of psrr and of the wakeup bench at each. Every row of the specification is met there, hd3 at ff_cold with code 0 included (−48.1 dBc), except the stretch rows. wake_cm_mismatch is met at every crossing (6.70 mV at worst, ff_hot_passives_high). The project rows that miss there are those held at tt only (node A's loss, the loop transconductance at ff_cold_low_supply and ss_cold_passives_low, the supply current). With mismatch the wake-up settling reaches 4.93 µs in the worst sample at ff_cold_passives_high, close to the specification's 5 µs, which holds the nominal corners (doc/design_review.rst, R44). doc/crossings.md gives every figure and each row not met there.
 
@@ -125,20 +137,20 @@ The blocks are drawn with klayout.db by the scripts in layout/, one block a file
 
 ![nbq_core](doc/nbq_core.png)
 
-The core places the four transconductors, both CMFBs and both clamps in one row over a channel of met3 tracks, with the bias lines under a met4 shield on vss, and the capacitor array below the channel. Node A and node B run as neighbouring tracks with mirrored drops. Each CMFB draws its sense, lag and soft-start resistors in one array at the poly spacing, with the lag capacitor and the bypass halves over it. The core's 0.063 mm² is over the plan's 0.06 mm² target, since the gain stages and their resistors added about 18 µm of width to each CMFB and each clamp grew to the row's height for its delay resistor.
+The core places the four transconductors, both CMFBs and both clamps in one row over a channel of met3 tracks, with the bias lines under a met4 shield on vss, and the capacitor array below the channel. Node A and node B run as neighbouring tracks with mirrored drops, and a vss guard track lies between them and the load-gate tracks (ctla, cfba, ctlb, cfbb). Each clamp sits beside its CMFB, so that each lag net is a short met3 bridge between the two cells and never enters the channel. Each CMFB draws its sense, lag and soft-start resistors in one array at the poly spacing, with the lag capacitor and the bypass halves over it. The routed coupling of each lag net to lines that follow vdd is about 1.1 fF (read from the extracted core). The core's 0.062 mm² is over the plan's 0.06 mm² target, since the gain stages and their resistors added about 18 µm of width to each CMFB and each clamp grew to the row's height for its delay resistor.
 
 | Cell | Size | Area (signoff) | Wiring capacitance (signoff) |
 |---|---|---|---|
-| nbq_core | 459.0 µm × 136.7 µm | 62 741 µm² | 2560 fF |
-| nbq_bias | 100.4 µm × 56.1 µm | 5 614 µm² | 429 fF |
-| nbq_tune | 39.0 µm × 23.1 µm | 902 µm² | 38 fF |
+| nbq_core | 459.0 µm × 135.1 µm | 62 006 µm² | 2465 fF |
+| nbq_bias | 100.0 µm × 56.9 µm | 5 694 µm² | 455 fF |
+| nbq_tune | 39.0 µm × 23.1 µm | 902 µm² | 29 fF |
 
-Magic extracts every MIM at its drawn width and length, because metal 4 covers each plate only over its via3 strip. The wiring adds about 4% to CA and 3.5% to CB (scripts/capacitance.py on build/extracted/nbq_core.spice, differential values at the typical corner, without the 1 pF bench loads).
+Magic extracts every MIM at its drawn width and length, because metal 4 covers each plate only over its via3 strip. The wiring adds about 4% to CA and 3.4% to CB (scripts/capacitance.py on build/extracted/nbq_core.spice, differential values at the typical corner, without the 1 pF bench loads).
 
 | Capacitor | Drawn MIM | Extracted MIM | Extracted wiring | Extracted sum |
 |---|---|---|---|---|
-| CA | 2.900 pF | 2.900 pF | 0.126 pF | 3.027 pF |
-| CB | 2.805 pF | 2.805 pF | 0.098 pF | 2.902 pF |
+| CA | 2.900 pF | 2.900 pF | 0.118 pF | 3.019 pF |
+| CB | 2.805 pF | 2.805 pF | 0.096 pF | 2.901 pF |
 
 ## Set-up
 
