@@ -712,10 +712,10 @@ doc/records/code_map.csv.
        by 1.23 the search kept a code 1.9% off where 1.87% lay beside it.
      - Low
      - The second timed code waits 14 periods, and a search takes
-       2965 clocks (92.7 µs). Over a sweep of 900 targets the farther code
-       is kept 49 times (13 where one step exceeds 3%) against 58 (24)
-       before, since one clock of timing cannot rank codes whose crossings
-       lie under a clock apart.
+       2965 clocks (92.7 µs). Over a sweep of 900 targets on the code map
+       of the repaired macro the farther code is kept 53 times (13 where one
+       step exceeds 3%) against 59 (19) with 8 periods, since one clock of
+       timing cannot rank codes whose crossings lie under a clock apart.
      - Row cal_logic_time and the printed figures wrong_picks and
        wrong_picks_wide of the logic bench. The distance from the trimmed
        code is held in ngspice by the cal bench when the macro is joined.

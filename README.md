@@ -66,8 +66,8 @@ Every figure below comes from one `signoff run signoff/biquad.toml` in .ci/run o
 | model_f3db | ≤ 3% | 0.47% | ff_cold | model against extracted |
 | model_ripple (project) | 0.2 to 0.8 dB | 0.408 to 0.542 dB | ff_hot_low_supply, ss_cold | model |
 | cal_logic_failures (project), 117 cases | 0 | 0 | once | RTL in Icarus against the resonator model |
-| cal_logic_error (project), best code 8 and above | ≤ 3% | 1.27% | once | RTL against the resonator model |
-| cal_logic_error_low (project), best code under 8 | ≤ 4% | 2.24% | once | RTL against the resonator model |
+| cal_logic_error (project), best code 8 and above | ≤ 3% | 1.06% | once | RTL against the resonator model |
+| cal_logic_error_low (project), best code under 8 | ≤ 4% | 1.86% | once | RTL against the resonator model |
 | cal_logic_time (project) | ≤ 100 µs | 92.75 µs | once | RTL in Icarus |
 | cal_reset_unknowns (project) | 0 | 0 of 23 475 samples | once | RTL in Icarus |
 | flow_route_drc (project) | 0 | 0 | once | routed sky130hd layout |
@@ -82,13 +82,13 @@ The common-mode loops bench prints each loop's transconductance at the trimmed c
 
 The model bench prints both node losses at every corner. Node A reads 7.58% to 9.17% of Gm (7.74% at tt) and node B 3.71% to 4.88% (4.00% at tt), both within ±1.5% of their tt value, while node A is over the 8% of the tt budget at ss_hot, ff_hot, ff_hot_low_supply and ss_cold_passives_low. The rows hold tt only. The ripple at tt reads 0.503 dB, inside 0.4 to 0.6 dB, so CA and CB keep their sizes.
 
-The crossings of the specification's ranges were run once outside CI on the extracted blocks (`make crossings`, doc/crossings.md), with the 20 mismatch samples of psrr and of the wakeup bench at each. Every row of the specification is met there, hd3 at ff_cold with code 0 included (−48.1 dBc), except the stretch rows. wake_cm_mismatch is met at every crossing (6.70 mV at worst, ff_hot_passives_high). The project rows that miss there are those held at tt only (node A's loss, the loop transconductance at ff_cold_low_supply and ss_cold_passives_low, the supply current). With mismatch the wake-up settling reaches 4.93 µs in the worst sample at ff_cold_passives_high, close to the specification's 5 µs, which holds the nominal corners (doc/design_review.rst, R44). doc/crossings.md gives every figure and each row not met there.
+The crossings of the specification's ranges were run once outside CI on the extracted blocks (`make crossings`, doc/crossings.md), with the 20 mismatch samples of psrr and of the wakeup bench at each. Every row of the specification is met there, hd3 at ff_cold with code 0 included (−48.0 dBc), except the stretch rows (noise up to 270 µVrms, and psrr_1meg down to 47.4 dB at ff_cold_low_supply). wake_cm_mismatch is met at every crossing (8.20 mV at worst, ff_cold_low_supply). With mismatch the wake-up settling reaches 3.26 µs in the worst sample (ff_cold_low_supply), under the 4 µs aimed at for the crossings and against 4.93 µs before the repairs. The project rows that miss there are those held at tt only: node A's loss, the loop transconductance, the supply current (up to 278 µA at ff_hot_passives_high), the settling with mismatch (3.04 to 3.26 µs at three crossings against the 3.0 µs held at tt) and the supply rejection with mismatch (45.7 dB at ff_cold_low_supply and 46.5 dB at ss_cold_passives_low against the 50 dB held at tt, while the specification's 40 dB holds). doc/crossings.md gives every figure and each row not met there.
 
 ## Model
 
 nunatak/model.py predicts the filter from the loss-aware biquad, with the zero and pole of each transconductor, the node losses, the node capacitances, the cells' third-order term, the supply currents of the mismatched cells and the noise currents of the node pairs. One command bench, benches/model.py, takes every parameter at the same corner and code. It trims the filter, holds both node pairs of the same instance where the filter puts them and measures each block there, reads the MIMs and wiring from the extracted netlist and the devices' capacitance from the core with its capacitors taken out, and writes the block records into its run folder. Then it runs the model and prints its cutoff, ripple, HD3 and noise beside the transistors'. Row model_f3db holds the distance of the two cutoffs to 3% at every corner, and the project row model_ripple holds the model's ripple to the specification's. In the run above the model's cutoff lies 0.39% to 0.48% above the transistors' at every corner and its noise within 0.05%. Outside CI its HD3 came within 1 dB of the transistors at 21 of 25 points, the misses lying in the notch of the cells' third-order term (`make record-distortion`), and its supply rejection within 0.06 dB in each of 20 mismatch samples (`make record-rejection`).
 
-The second planted circuit fault draws each segment of the CMFB sense resistors a tenth of its length. The node losses triple, the model's ripple falls under 0.05 dB at every corner and row model_ripple fails.
+The second planted circuit fault draws each segment of the CMFB sense resistors a tenth of its length. The node losses triple, the model's ripple falls under 0.1 dB at every corner and row model_ripple fails.
 
 The records that are too long for CI run the model and the benches outside it, each a make target that writes a CSV and a PNG under doc/records/ (`make records` runs all of them in about 25 minutes on three cores). doc/datasheet.md is the datasheet of the macro and shows them.
 
