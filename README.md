@@ -167,7 +167,7 @@ make test        # measurement tests (pytest)
 
 ## Continuous integration
 
-.ci/run installs what it uses, runs the tests and then `make signoff`. A whole .ci/run on a fresh clone with an empty HOME took 6 min 57 s of wall time and 44.6 CPU-minutes on this machine (8 cores), with numpy, scipy, pytest and matplotlib already installed in the machine's Python. Its figures are those of the tables above, the same to the last digit as the run before it. The planted faults rebuild the layout in a copy and rerun their rows. The records are not part of CI.
+.ci/run installs what it uses, runs the tests and then `make signoff`. A whole .ci/run on a fresh clone with an empty HOME and ../shared beside it took 9 min 7 s of wall time and 44.0 CPU-minutes on this machine (8 cores), with numpy, scipy, pytest and matplotlib already installed in the machine's Python. The stock flow of the logic takes about 2 minutes of it. Its figures are those of the tables above. The planted circuit and layout faults rebuild the layout in a copy and rerun their rows, and the logic fault reruns the logic bench on the patched RTL. The records are not part of CI.
 
 ## Layout of the project
 
